@@ -1,0 +1,46 @@
+Caepix ENC: noise at the shaper output over the charge gain
+* =============================================================================
+* enc.sp               equivalent noise charge at the shaper output
+* =============================================================================
+
+.include cells/csa_core.spice
+.include cells/pixel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/pixel_fixture.spice
+
+* KLU gives wrong .noise results here, so the sparse solver is kept
+.option sparse
+
+.param tcal = 0.5u
+.csparam tcal = tcal
+Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+1n} {2210*icharge} {tcal+1n+width} {2210*icharge} {tcal+2n+width} 0)
+
+.control
+set num_threads=1
+
+* charge gain from a 2210 e- photon
+save v(sh)
+let t_base = tcal - 10n
+let t_top = tcal + 500n
+let t_end = tcal + 1u
+tran 0.2n $&t_end
+meas tran base find v(sh) at=$&t_base
+meas tran top max v(sh) from=$&tcal to=$&t_top
+let volts_per_e = (top - base) / 2210
+if volts_per_e <= 0
+  echo "enc: no shaper pulse"
+  quit 1
+end
+let gain_uv_e = volts_per_e * 1e6
+echo "gain_uv_e = $&gain_uv_e"
+set volts_per_e = "$&volts_per_e"
+
+* output noise over the shaper's band
+noise v(sh) vtp dec 20 100 1g
+setplot noise2
+let enc_e = onoise_total / $volts_per_e
+echo "noise_uv = $&onoise_total"
+echo "enc_e = $&enc_e"
+.endc
+
+.end

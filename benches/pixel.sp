@@ -1,0 +1,139 @@
+Caepix pixel: start-up, idle power, gain, photon train, baseline
+* =============================================================================
+* pixel.sp             whole pixel: start-up, power, photon train
+* =============================================================================
+
+.include cells/csa_core.spice
+.include cells/pixel.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.include benches/pixel_fixture.spice
+
+* -----------------------------------------------------------------------------
+* Photons
+* -----------------------------------------------------------------------------
+
+.param settle   = 60u
+.param cal_on   = 0
+.param train_on = 0
+.param rate_on  = 0
+.csparam settle = settle
+
+* train: time from the start of the run, charge in electrons
+.param t1 = 1u      q1 = 2210
+.param t2 = 2u      q2 = 500
+.param t3 = 3u      q3 = 8000
+.param t4 = 4u      q4 = 2210
+.param t5 = 6u      q5 = 8000
+.param t6 = 6.2u    q6 = 2210
+.param tcal = 0.5u
+.csparam t1=t1 t2=t2 t3=t3 t4=t4 t5=t5 t6=t6 q1=q1 q2=q2 q3=q3 q4=q4 q5=q5 q6=q6 tcal=tcal
+
+Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+1n} {cal_on*2210*icharge} {tcal+1n+width} {cal_on*2210*icharge} {tcal+2n+width} 0)
+Itrain  0  IN  pwl(0 0
++ {t1} 0 {t1+1n} {train_on*q1*icharge} {t1+1n+width} {train_on*q1*icharge} {t1+2n+width} 0
++ {t2} 0 {t2+1n} {train_on*q2*icharge} {t2+1n+width} {train_on*q2*icharge} {t2+2n+width} 0
++ {t3} 0 {t3+1n} {train_on*q3*icharge} {t3+1n+width} {train_on*q3*icharge} {t3+2n+width} 0
++ {t4} 0 {t4+1n} {train_on*q4*icharge} {t4+1n+width} {train_on*q4*icharge} {t4+2n+width} 0
++ {t5} 0 {t5+1n} {train_on*q5*icharge} {t5+1n+width} {train_on*q5*icharge} {t5+2n+width} 0
++ {t6} 0 {t6+1n} {train_on*q6*icharge} {t6+1n+width} {train_on*q6*icharge} {t6+2n+width} 0)
+
+* 1 Mcps of 2210 e- photons, periodic, for the baseline under rate
+Irate   0  IN  pulse(0 {rate_on*2210*icharge} 1u 1n 1n {width} 1u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* start-up from 0 V and idle supply current
+alterparam start = 0
+reset
+save v(vdda) i(vdda) v(sh)
+let t_idle = settle - 5u
+let t_early = settle - 10u
+tran 10n $&settle
+meas tran idle_a avg i(vdda) from=$&t_idle to=$&settle
+meas tran sh_ramp find v(sh) at=$&settle
+meas tran sh_early find v(sh) at=$&t_early
+let power_uw = -idle_a * 1e6 * v(vdda)[length(v(vdda)) - 1]
+echo "power_uw = $&power_uw"
+let startup_drift_mv = (sh_ramp - sh_early) * 1e3
+echo "startup_drift_mv = $&startup_drift_mv"
+set sh_ramp = "$&sh_ramp"
+
+* operating point and leakage
+alterparam start = 1
+alterparam cal_on = 1
+reset
+op
+set sh_op = "$&v(sh)"
+echo "in_v = $&v(in)"
+echo "aout_v = $&v(xpix.aout)"
+echo "sum_v = $&v(xpix.sum)"
+echo "sh_v = $&v(sh)"
+echo "vkrum_v = $&v(xpix.vkrum)"
+let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
+echo "startup_error_mv = $&startup_error_mv"
+altermod sensor is=1e-15
+op
+set sh_0na = "$&v(sh)"
+altermod sensor is=5n
+op
+set sh_5na = "$&v(sh)"
+altermod sensor is=1n
+
+* calibration photon
+save v(sh)
+let t_base = tcal - 10n
+let t_top = tcal + 500n
+let t_end = tcal + 1.5u
+tran 0.2n $&t_end
+meas tran base find v(sh) at=$&t_base
+meas tran top max v(sh) from=$&tcal to=$&t_top
+let peak = top - base
+if peak <= 0
+  echo "pixel: no calibration peak"
+  quit 1
+end
+let gain_uv_e = peak / 2210 * 1e6
+echo "gain_uv_e = $&gain_uv_e"
+let vth_set = base + peak / 2
+let e_per_v = 2210 / peak
+let baseline_shift_0na_e = ($sh_0na - $sh_op) * e_per_v
+let baseline_shift_5na_e = ($sh_5na - $sh_op) * e_per_v
+echo "baseline_shift_0na_e = $&baseline_shift_0na_e"
+echo "baseline_shift_5na_e = $&baseline_shift_5na_e"
+echo "$&vth_set $&base $&e_per_v" > threshold.txt
+set vth_set = "$&vth_set"
+set e_per_v = "$&e_per_v"
+
+* photon train at half the calibration peak
+alterparam cal_on = 0
+alterparam train_on = 1
+reset
+alter vvth dc = $vth_set
+save v(vdda) v(sh) v(hit)
+let t_end = t6 + 1.3u
+tran 0.2n $&t_end
+wrdata train.dat v(vdda) v(hit) v(sh)
+echo "$&t1 $&q1" > photons.txt
+echo "$&t2 $&q2" >> photons.txt
+echo "$&t3 $&q3" >> photons.txt
+echo "$&t4 $&q4" >> photons.txt
+echo "$&t5 $&q5" >> photons.txt
+echo "$&t6 $&q6" >> photons.txt
+
+* baseline under 1 Mcps
+alterparam train_on = 0
+alterparam rate_on = 1
+reset
+save v(sh)
+tran 2n 40u
+meas tran rate_base avg v(sh) from=36.95u to=36.99u
+let baseline_shift_rate_e = (rate_base - $sh_op) * $e_per_v
+echo "baseline_shift_rate_e = $&baseline_shift_rate_e"
+.endc
+
+.end
