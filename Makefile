@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables sizes test pixel bench check pending clean
+.PHONY: all tables sizes study test pixel bench check pending clean
 
 all: tables sizes
 
@@ -23,6 +23,9 @@ build/tables/tt/nfet_01v8_L1.csv: sizing/sweep.py
 
 sizes: tables
 	$(PYTHON) sizing/size.py
+
+study:
+	$(PYTHON) sizing/return_study.py build/return_study
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
