@@ -19,13 +19,13 @@ Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+1n} {2210*icharge} {tcal+1n+width} {2210*i
 set num_threads=1
 
 * charge gain from a 2210 e- photon
-save v(sh)
-let t_base = tcal - 10n
-let t_top = tcal + 500n
+save v(xpix.sh)
 let t_end = tcal + 1u
 tran 0.2n $&t_end
-meas tran base find v(sh) at=$&t_base
-meas tran top max v(sh) from=$&tcal to=$&t_top
+let t_base = tcal - 10n
+let t_top = tcal + 500n
+meas tran base find v(xpix.sh) at=$&t_base
+meas tran top max v(xpix.sh) from=$&tcal to=$&t_top
 let volts_per_e = (top - base) / 2210
 if volts_per_e <= 0
   echo "enc: no shaper pulse"
@@ -36,7 +36,7 @@ echo "gain_uv_e = $&gain_uv_e"
 set volts_per_e = "$&volts_per_e"
 
 * output noise over the shaper's band
-noise v(sh) vtp dec 20 100 1g
+noise v(xpix.sh) vtp dec 20 100 1g
 setplot noise2
 let enc_e = onoise_total / $volts_per_e
 echo "noise_uv = $&onoise_total"

@@ -14,15 +14,15 @@ Iinj 0 IN pulse(0 0 {tinj} 1n 1n {width} 1)
 
 .control
 set num_threads=1
-save v(sh)
+save v(xpix.sh)
 set scale = "$&icharge"
 echo "charge peak" > peaks.txt
 foreach charge 1000 2000 3000 4000 5000 6000 7000 8000
   let amplitude = $charge * $scale
   alter @iinj[pulse] = [ 0 $&amplitude 0.3u 1n 1n 4n 1 ]
   tran 0.2n 0.9u
-  meas tran base find v(sh) at=0.29u
-  meas tran top max v(sh) from=0.3u to=0.8u
+  meas tran base find v(xpix.sh) at=0.29u
+  meas tran top max v(xpix.sh) from=0.3u to=0.8u
   let height = top - base
   echo "$charge $&height" >> peaks.txt
   destroy

@@ -13,7 +13,7 @@ Caepix pixel: start-up, idle power, gain, photon train, baseline
 * Photons
 * -----------------------------------------------------------------------------
 
-.param settle   = 60u
+.param settle   = 100u
 .param cal_on   = 0
 .param train_on = 0
 .param rate_on  = 0
@@ -50,13 +50,14 @@ option numdgt=7
 * start-up from 0 V and idle supply current
 alterparam start = 0
 reset
-save v(vdda) i(vdda) v(sh)
-let t_idle = settle - 5u
-let t_early = settle - 10u
+save v(vdda) i(vdda) v(xpix.sh)
 tran 10n $&settle
-meas tran idle_a avg i(vdda) from=$&t_idle to=$&settle
-meas tran sh_ramp find v(sh) at=$&settle
-meas tran sh_early find v(sh) at=$&t_early
+let t_idle = settle - 5u
+let t_late = settle - 10n
+let t_early = settle - 10u
+meas tran idle_a avg i(vdda) from=$&t_idle to=$&t_late
+meas tran sh_ramp find v(xpix.sh) at=$&t_late
+meas tran sh_early find v(xpix.sh) at=$&t_early
 let power_uw = -idle_a * 1e6 * v(vdda)[length(v(vdda)) - 1]
 echo "power_uw = $&power_uw"
 let startup_drift_mv = (sh_ramp - sh_early) * 1e3
@@ -68,30 +69,30 @@ alterparam start = 1
 alterparam cal_on = 1
 reset
 op
-set sh_op = "$&v(sh)"
+set sh_op = "$&v(xpix.sh)"
 echo "in_v = $&v(in)"
 echo "aout_v = $&v(xpix.aout)"
 echo "sum_v = $&v(xpix.sum)"
-echo "sh_v = $&v(sh)"
+echo "sh_v = $&v(xpix.sh)"
 echo "vkrum_v = $&v(xpix.vkrum)"
 let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
 echo "startup_error_mv = $&startup_error_mv"
 altermod sensor is=1e-15
 op
-set sh_0na = "$&v(sh)"
+set sh_0na = "$&v(xpix.sh)"
 altermod sensor is=5n
 op
-set sh_5na = "$&v(sh)"
+set sh_5na = "$&v(xpix.sh)"
 altermod sensor is=1n
 
 * calibration photon
-save v(sh)
-let t_base = tcal - 10n
-let t_top = tcal + 500n
+save v(xpix.sh)
 let t_end = tcal + 1.5u
 tran 0.2n $&t_end
-meas tran base find v(sh) at=$&t_base
-meas tran top max v(sh) from=$&tcal to=$&t_top
+let t_base = tcal - 10n
+let t_top = tcal + 500n
+meas tran base find v(xpix.sh) at=$&t_base
+meas tran top max v(xpix.sh) from=$&tcal to=$&t_top
 let peak = top - base
 if peak <= 0
   echo "pixel: no calibration peak"
@@ -114,10 +115,10 @@ alterparam cal_on = 0
 alterparam train_on = 1
 reset
 alter vvth dc = $vth_set
-save v(vdda) v(sh) v(hit)
+save v(vdda) v(xpix.sh) v(hit)
 let t_end = t6 + 1.3u
 tran 0.2n $&t_end
-wrdata train.dat v(vdda) v(hit) v(sh)
+wrdata train.dat v(vdda) v(hit) v(xpix.sh)
 echo "$&t1 $&q1" > photons.txt
 echo "$&t2 $&q2" >> photons.txt
 echo "$&t3 $&q3" >> photons.txt
@@ -129,9 +130,9 @@ echo "$&t6 $&q6" >> photons.txt
 alterparam train_on = 0
 alterparam rate_on = 1
 reset
-save v(sh)
+save v(xpix.sh)
 tran 2n 40u
-meas tran rate_base avg v(sh) from=36.95u to=36.99u
+meas tran rate_base avg v(xpix.sh) from=36.95u to=36.99u
 let baseline_shift_rate_e = (rate_base - $sh_op) * $e_per_v
 echo "baseline_shift_rate_e = $&baseline_shift_rate_e"
 .endc

@@ -30,13 +30,13 @@ def read_threshold(path):
 
 
 def figures(folder):
-    data = read_columns(folder / "train.dat", ["time", "v(vdda)", "v(hit)", "v(sh)"])
+    data = read_columns(folder / "train.dat", ["time", "v(vdda)", "v(hit)", "v(xpix.sh)"])
     photons = read_photons(folder / "photons.txt")
     _, _, electrons_per_volt = read_threshold(folder / "threshold.txt")
     if len(photons) != TRAIN + 2:
         raise MeasureError("expected {} photons, found {}".format(TRAIN + 2, len(photons)))
 
-    time, hit, sh = data["time"], data["v(hit)"], data["v(sh)"]
+    time, hit, sh = data["time"], data["v(hit)"], data["v(xpix.sh)"]
     half_supply = data["v(vdda)"][-1] / 2
     found = pulses(time, hit, half_supply)
     rises = [rise for rise, _ in found]

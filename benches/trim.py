@@ -186,8 +186,8 @@ class Pixel:
         """Shaper baseline and 2210 e- peak, in volts."""
         stop = INJECT_AT + WATCH
         commands = [self.inject(REFERENCE_E), "tran 0.2n {}".format(stop),
-                    "meas tran base find v(sh) at={}".format(INJECT_AT - 5e-9),
-                    "meas tran top max v(sh) from={} to={}".format(INJECT_AT, stop),
+                    "meas tran base find v(xpix.sh) at={}".format(INJECT_AT - 5e-9),
+                    "meas tran top max v(xpix.sh) from={} to={}".format(INJECT_AT, stop),
                     "let height = top - base"]
         height = self.session.value(commands, "height")
         base = self.session.value([], "base")

@@ -177,7 +177,7 @@ class PixelTrain(unittest.TestCase):
     def run_case(self, tail=0.0, drop=None):
         folder = Path(self.tmp.name)
         vth = 1.0 + 30e-6 * 1105
-        lines = ["time v(vdda) v(hit) v(sh)"]
+        lines = ["time v(vdda) v(hit) v(xpix.sh)"]
         for index in range(7500 * 2):
             moment = index * 0.5e-9
             sh = self.shaper(moment, tail)

@@ -1,0 +1,21 @@
+* =============================================================================
+* csa_core.spice       charge amplifier core with CF and CTEST
+* =============================================================================
+
+.subckt csa_core IN TP AOUT FB IBCSA IKRUM VKRUM VDDA VSSA
+
+* amplifier and feedback
+Xamplifier  IN  AOUT  IBCSA  VDDA  VSSA          csa
+Xfeedback   IN  FB    IKRUM  VKRUM VDDA  VSSA    krummenacher
+
+* CF hangs on FB with the Krummenacher input, so that a probe between AOUT
+* and FB opens every feedback path of the amplifier.
+XCF         FB  IN   sky130_fd_pr__cap_mim_m3_1  W=3.72  L=3.72    $ 30 fF, one plate
+XCTEST      TP  IN   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43    $ 5 fF, one unit
+
+* routing
+Cw_in       IN    VSSA  5f    $ estimated wire load
+Cw_aout     AOUT  VSSA  4f    $ estimated wire load
+Cw_fb       FB    VSSA  3f    $ estimated wire load
+
+.ends csa_core

@@ -1,0 +1,45 @@
+# =============================================================================
+# budget_krummenacher.py   device budget of the Krummenacher network
+# =============================================================================
+
+from size import Device
+
+CELL = "krummenacher"
+
+DEVICES = [
+    # pair and tail
+    Device(CELL, "XTAIL",      "pfet_01v8_lvt", length=4, width=1,
+           reason="tail copy of the VKRUM diode, IKRUM"),
+    Device(CELL, "XREF",       "pfet_01v8_lvt", length=4, width=0.42,
+           reason="Krummenacher unit, RF = 2/gm near 5 MOhm at 30 nA"),
+    Device(CELL, "XFB",        "pfet_01v8_lvt", length=4, width=0.42,
+           reason="Krummenacher unit, matched to XREF"),
+
+    # leakage path
+    Device(CELL, "XDIODE*",    "nfet_01v8", length=20, width=0.5,
+           reason="five in series, low gm for a long CKRUM time constant, 0.5 wide since 0.42/20 gives NaN at ss"),
+    Device(CELL, "XSINK*",     "nfet_01v8", length=20, width=0.5,
+           reason="copy of the diode stack"),
+    Device(CELL, "XCKRUM",     "nfet_01v8", length=20, width=20,
+           reason="gate capacitor near 2.9 pF, overshoot of the return near 1%"),
+
+    # tail bias
+    Device(CELL, "XPIN",       "nfet_01v8", length=20, width=1,
+           reason="IKRUM pin diode, 60 nA, long for low noise"),
+    Device(CELL, "XMIRROR",    "nfet_01v8", length=20, width=1,
+           reason="1:1 copy of the pin diode into the VKRUM diode"),
+    Device(CELL, "XKRUM",      "pfet_01v8_lvt", length=4, width=1,
+           reason="VKRUM diode, shared by every tail copy"),
+    Device(CELL, "XHOLDKRUM",  "pfet_01v8_lvt", length=14, width=14,
+           reason="gate capacitor on VKRUM, filters the bias noise off the tail"),
+
+    # reference level
+    Device(CELL, "XSTACKSINK", "nfet_01v8", length=20, width=0.5,
+           reason="near half of the pin diode, 30 nA through the VREF stack"),
+    Device(CELL, "XSHIFT*",    "pfet_01v8_lvt", length=20, width=0.42,
+           reason="two in series, a drop near 0.3 V left to the tail"),
+    Device(CELL, "XLEVEL",     "pfet_01v8_lvt", length=4, width=0.42,
+           reason="Krummenacher unit at 30 nA, copies the pair's VSG"),
+    Device(CELL, "XHOLDREF",   "pfet_01v8_lvt", length=14, width=14,
+           reason="gate capacitor on VREF, filters the stack noise"),
+]
