@@ -8,6 +8,8 @@ Caepix ENC: noise at the shaper output over the charge gain
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/pixel_fixture.spice
 
+Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
+
 * KLU gives wrong .noise results here, so the sparse solver is kept
 .option sparse
 
@@ -36,6 +38,8 @@ echo "gain_uv_e = $&gain_uv_e"
 set volts_per_e = "$&volts_per_e"
 
 * output noise over the shaper's band
+delete all
+alter vtp acmag=1
 noise v(xpix.sh) vtp dec 20 100 1g
 setplot noise2
 let enc_e = onoise_total / $volts_per_e

@@ -8,6 +8,8 @@ Caepix linearity: shaper peak from 1000 to 8000 e-
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/pixel_fixture.spice
 
+Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
+
 .param tinj = 0.3u
 Iinj 0 IN pulse(0 0 {tinj} 1n 1n {width} 1)
 .csparam icharge = icharge

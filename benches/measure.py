@@ -167,6 +167,23 @@ def peak(time, values, start, stop):
     return best
 
 
+def recovery_time(time, values, base, start, stop):
+    """Time from the largest excursion from base until it has fallen to 1/e of itself."""
+    picked = [(moment, value - base) for moment, value in zip(time, values) if start <= moment <= stop]
+    if not picked:
+        raise MeasureError("no samples from {:.3e} to {:.3e} s".format(start, stop))
+    index = max(range(len(picked)), key=lambda k: abs(picked[k][1]))
+    extreme_time, extreme = picked[index]
+    if extreme == 0:
+        raise MeasureError("no excursion from {:.3e} to {:.3e} s".format(start, stop))
+    target = abs(extreme) / math.e
+    for (before_time, before), (after_time, after) in zip(picked[index:], picked[index + 1:]):
+        if abs(after) <= target:
+            share = (abs(before) - target) / (abs(before) - abs(after))
+            return before_time + share * (after_time - before_time) - extreme_time
+    raise MeasureError("no recovery to 1/e by {:.3e} s".format(stop))
+
+
 def largest_deviation(time, values, base, start, stop):
     """Signed deviation from base of largest magnitude within a window."""
     picked = window(time, values, start, stop)

@@ -9,11 +9,13 @@ Caepix pixel: start-up, idle power, gain, photon train, baseline
 
 .include benches/pixel_fixture.spice
 
+Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
+
 * -----------------------------------------------------------------------------
 * Photons
 * -----------------------------------------------------------------------------
 
-.param settle   = 100u
+.param settle   = 400u
 .param cal_on   = 0
 .param train_on = 0
 .param rate_on  = 0
@@ -38,6 +40,9 @@ Itrain  0  IN  pwl(0 0
 + {t5} 0 {t5+1n} {train_on*q5*icharge} {t5+1n+width} {train_on*q5*icharge} {t5+2n+width} 0
 + {t6} 0 {t6+1n} {train_on*q6*icharge} {t6+1n+width} {train_on*q6*icharge} {t6+2n+width} 0)
 
+* one 2210 e- photon at the end of the start-up run
+Iramp   0  IN  pwl(0 0 {settle} 0 {settle+1n} {(1-start)*2210*icharge} {settle+1n+width} {(1-start)*2210*icharge} {settle+2n+width} 0)
+
 * 1 Mcps of 2210 e- photons, periodic, for the baseline under rate
 Irate   0  IN  pulse(0 {rate_on*2210*icharge} 1u 1n 1n {width} 1u)
 
@@ -50,19 +55,26 @@ option numdgt=7
 * start-up from 0 V and idle supply current
 alterparam start = 0
 reset
-save v(vdda) i(vdda) v(xpix.sh)
-tran 10n $&settle
+save v(vdda) i(vdda) v(xpix.sh) v(xpix.aout)
+let t_end = settle + 1u
+tran 20n $&t_end
 let t_idle = settle - 5u
 let t_late = settle - 10n
 let t_early = settle - 10u
+let t_top = settle + 500n
 meas tran idle_a avg i(vdda) from=$&t_idle to=$&t_late
 meas tran sh_ramp find v(xpix.sh) at=$&t_late
 meas tran sh_early find v(xpix.sh) at=$&t_early
+meas tran aout_ramp find v(xpix.aout) at=$&t_late
+meas tran top_ramp max v(xpix.sh) from=$&settle to=$&t_top
 let power_uw = -idle_a * 1e6 * v(vdda)[length(v(vdda)) - 1]
 echo "power_uw = $&power_uw"
 let startup_drift_mv = (sh_ramp - sh_early) * 1e3
 echo "startup_drift_mv = $&startup_drift_mv"
 set sh_ramp = "$&sh_ramp"
+set aout_ramp = "$&aout_ramp"
+let peak_ramp = top_ramp - sh_ramp
+set peak_ramp = "$&peak_ramp"
 
 * operating point and leakage
 alterparam start = 1
@@ -75,14 +87,23 @@ echo "aout_v = $&v(xpix.aout)"
 echo "sum_v = $&v(xpix.sum)"
 echo "sh_v = $&v(xpix.sh)"
 echo "vkrum_v = $&v(xpix.vkrum)"
+echo "vref_v = $&v(xpix.xcore.xfeedback.vref)"
+echo "cascode_v = $&v(xpix.xcore.xamplifier.cascode)"
+set aout_op = "$&v(xpix.aout)"
 let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
 echo "startup_error_mv = $&startup_error_mv"
+let startup_aout_mv = ($aout_ramp - $aout_op) * 1e3
+echo "startup_aout_mv = $&startup_aout_mv"
 altermod sensor is=1e-15
 op
 set sh_0na = "$&v(xpix.sh)"
+let aout_shift_0na_mv = (v(xpix.aout) - $aout_op) * 1e3
+echo "aout_shift_0na_mv = $&aout_shift_0na_mv"
 altermod sensor is=5n
 op
 set sh_5na = "$&v(xpix.sh)"
+let aout_shift_5na_mv = (v(xpix.aout) - $aout_op) * 1e3
+echo "aout_shift_5na_mv = $&aout_shift_5na_mv"
 altermod sensor is=1n
 
 * calibration photon
@@ -107,18 +128,29 @@ let baseline_shift_5na_e = ($sh_5na - $sh_op) * e_per_v
 echo "baseline_shift_0na_e = $&baseline_shift_0na_e"
 echo "baseline_shift_5na_e = $&baseline_shift_5na_e"
 echo "$&vth_set $&base $&e_per_v" > threshold.txt
+
 set vth_set = "$&vth_set"
 set e_per_v = "$&e_per_v"
+
+* The start-up photon ran on the coarse step of the start-up run, so it is
+* compared with the same photon on the same step from the operating point.
+tran 20n $&t_end
+let t_base = tcal - 10n
+let t_top = tcal + 500n
+meas tran base_coarse find v(xpix.sh) at=$&t_base
+meas tran top_coarse max v(xpix.sh) from=$&tcal to=$&t_top
+let startup_gain_pct = ($peak_ramp / (top_coarse - base_coarse) - 1) * 100
+echo "startup_gain_pct = $&startup_gain_pct"
 
 * photon train at half the calibration peak
 alterparam cal_on = 0
 alterparam train_on = 1
 reset
 alter vvth dc = $vth_set
-save v(vdda) v(xpix.sh) v(hit)
+save v(vdda) v(xpix.sh) v(hit) v(xpix.aout)
 let t_end = t6 + 1.3u
 tran 0.2n $&t_end
-wrdata train.dat v(vdda) v(hit) v(xpix.sh)
+wrdata train.dat v(vdda) v(hit) v(xpix.sh) v(xpix.aout)
 echo "$&t1 $&q1" > photons.txt
 echo "$&t2 $&q2" >> photons.txt
 echo "$&t3 $&q3" >> photons.txt

@@ -1,5 +1,5 @@
 * =============================================================================
-* pixel_fixture.spice  supplies, references, sensor and load of the pixel
+* pixel_fixture.spice  supplies, references, sensor and counter input
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -46,7 +46,7 @@ Rtrim3  T3     TRIM3  1k
 Rtrim4  T4     TRIM4  1k
 
 * test pulse input held low
-Vtp     TPS    0      0 ac 1
+Vtp     TPS    0      0
 Rtp     TPS    TP     50
 
 * -----------------------------------------------------------------------------
@@ -61,11 +61,9 @@ Dleak   IN     HV     sensor
 .model sensor d(is={ileak} n=1 xti=0 eg=0.1 cjo=0 bv=1000)
 
 * -----------------------------------------------------------------------------
-* Pixel and counter input
+* Counter input on HIT
 * -----------------------------------------------------------------------------
 
-Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
-
-* one toggling counter bit on HIT
+* one toggling counter bit
 Xbit  HIT NEXT VSSA VSSA VDDA VDDA COUNT sky130_fd_sc_hd__dfxtp_1
 Xnext COUNT VSSA VSSA VDDA VDDA NEXT     sky130_fd_sc_hd__inv_1

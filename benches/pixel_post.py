@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, largest_deviation, mean, miscounts, peak, pulses,  # noqa: E402
-                     read_columns, read_photons, time_over_threshold, window)
+                     read_columns, read_photons, recovery_time, time_over_threshold, window)
 
 REFERENCE_E = 2210
 THRESHOLD_E = REFERENCE_E / 2
@@ -30,7 +30,7 @@ def read_threshold(path):
 
 
 def figures(folder):
-    data = read_columns(folder / "train.dat", ["time", "v(vdda)", "v(hit)", "v(xpix.sh)"])
+    data = read_columns(folder / "train.dat", ["time", "v(vdda)", "v(hit)", "v(xpix.sh)", "v(xpix.aout)"])
     photons = read_photons(folder / "photons.txt")
     _, _, electrons_per_volt = read_threshold(folder / "threshold.txt")
     if len(photons) != TRAIN + 2:
@@ -50,6 +50,13 @@ def figures(folder):
 
     first, second = photons[0][0], photons[1][0]
     result["tot_ns"] = time_over_threshold(found, first, second - first) * 1e9
+
+    # return of the charge amplifier after 2210 and 8000 e-
+    aout = data["v(xpix.aout)"]
+    for index, name in ((0, "return_2210_ns"), (2, "return_8000_ns")):
+        start, following = photons[index][0], photons[index + 1][0]
+        base = mean(time, aout, start - 200e-9, start - 5e-9)
+        result[name] = recovery_time(time, aout, base, start, following - 5e-9) * 1e9
 
     # tail of the 8000 e- photon of the train
     large = max(range(TRAIN), key=lambda index: photons[index][1])

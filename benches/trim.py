@@ -18,7 +18,8 @@ CODES = range(32)
 RESOLUTION_E = 4
 SPAN_E = 4000               # largest charge tried in a search
 INJECT_AT = 100e-9
-WATCH = 400e-9              # HIT must cross within this long after the injection
+WATCH = 300e-9              # HIT must cross within this long after the injection
+STEP = 0.5e-9
 SENTINEL = "__trim_done__"
 
 
@@ -97,6 +98,18 @@ def pick_code(threshold_at, target=TARGET_E, middle=MIDDLE_CODE, codes=CODES, li
             measure(code)
 
 
+def predict(known, code, first_half=300.0, least_half=30.0):
+    """Bracket centre and half width for a code's threshold, from the codes measured so far."""
+    if not known:
+        return TARGET_E, first_half
+    if len(known) == 1:
+        return next(iter(known.values())), first_half
+    codes = sorted(known)
+    slope = (known[codes[-1]] - known[codes[0]]) / (codes[-1] - codes[0])
+    nearest = min(codes, key=lambda measured: (abs(measured - code), measured))
+    return known[nearest] + slope * (code - nearest), max(least_half, 0.6 * abs(slope))
+
+
 # -----------------------------------------------------------------------------
 # ngspice session
 # -----------------------------------------------------------------------------
@@ -165,6 +178,7 @@ def deck_text(header, netlist, pdk):
         ".include {}".format(ROOT / "cells/pixel.spice"),
         ".include {}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice".format(pdk),
         ".include {}".format(ROOT / "benches/pixel_fixture.spice"),
+        "Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel",
         "Iinj 0 IN pulse(0 0 {} 1n 1n {{width}} 1)".format(INJECT_AT),
         ".end",
         "",
@@ -185,7 +199,7 @@ class Pixel:
     def peak(self):
         """Shaper baseline and 2210 e- peak, in volts."""
         stop = INJECT_AT + WATCH
-        commands = [self.inject(REFERENCE_E), "tran 0.2n {}".format(stop),
+        commands = [self.inject(REFERENCE_E), "tran {} {}".format(STEP, stop),
                     "meas tran base find v(xpix.sh) at={}".format(INJECT_AT - 5e-9),
                     "meas tran top max v(xpix.sh) from={} to={}".format(INJECT_AT, stop),
                     "let height = top - base"]
@@ -207,7 +221,7 @@ class Pixel:
 
     def fires(self, charge):
         stop = INJECT_AT + WATCH
-        commands = [self.inject(charge), "tran 0.2n {}".format(stop),
+        commands = [self.inject(charge), "tran {} {}".format(STEP, stop),
                     "meas tran highest max v(hit) from={} to={}".format(INJECT_AT, stop)]
         return self.session.value(commands, "highest") > self.vdd / 2
 
@@ -224,20 +238,20 @@ def run_sample(folder, header, netlist, pdk, vdd):
         pixel = Pixel(session, vdd)
 
         # common threshold from the deck with mismatch off
-        session.send(["alterparam MC_MM_SWITCH = 0", "reset"])
+        session.send(["alterparam mc_mm_switch=0", "reset"])
         pixel.set_code(MIDDLE_CODE)
         base, height = pixel.peak()
         vth = base + height / 2
-        session.send(["alterparam MC_MM_SWITCH = 1", "reset"])
+        session.send(["alterparam mc_mm_switch=1", "reset"])
         pixel.set_threshold(vth)
 
-        guess = {"low": TARGET_E - 300, "high": TARGET_E + 300}
+        known = {}
 
         def threshold_at(code):
+            center, half = predict(known, code)
             pixel.set_code(code)
-            found = threshold(pixel.fires, guess["low"], guess["high"])
-            guess["low"], guess["high"] = found - 100, found + 100
-            return found
+            known[code] = threshold(pixel.fires, center - half, center + half)
+            return known[code]
 
         code, known = pick_code(threshold_at)
     finally:

@@ -10,7 +10,7 @@ Xfeedback   IN  FB    IKRUM  VKRUM VDDA  VSSA    krummenacher
 
 * CF hangs on FB with the Krummenacher input, so that a probe between AOUT
 * and FB opens every feedback path of the amplifier.
-XCF         FB  IN   sky130_fd_pr__cap_mim_m3_1  W=3.72  L=3.72    $ 30 fF, one plate
+XCF         FB  IN   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=6 m=6    $ 30 fF, six units of the shaper's cell
 XCTEST      TP  IN   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43    $ 5 fF, one unit
 
 * routing

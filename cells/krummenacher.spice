@@ -22,7 +22,7 @@ XSINK2      sink1    leak    sink2    VSSA    sky130_fd_pr__nfet_01v8      W=0.5
 XSINK3      sink2    leak    sink3    VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
 XSINK4      sink3    leak    sink4    VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
 XSINK5      sink4    leak    VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
-XCKRUM      VSSA     leak    VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=20   L=20  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ CKRUM, about 2.9 pF
+XCKRUM      VSSA     leak    VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=20   L=20  ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2  $ CKRUM, about 5.8 pF
 
 * tail bias
 XPIN        IKRUM    IKRUM   VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pin diode, 60 nA, long for low noise

@@ -16,13 +16,13 @@ XRA4  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfe
 XRA5  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
 XRA6  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
 
-* pair, B side on the low-pass copy of IN
-XRB1  replica_out    lowpass   replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB2  replica_out    lowpass   replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB3  replica_out    lowpass   replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB4  replica_out    lowpass   replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB5  replica_out    lowpass   replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB6  replica_out    lowpass   replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+* pair, B side on the reference level
+XRB1  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB2  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB3  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB4  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB5  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB6  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
 
 * tail, six copies of the VKRUM diode
 XRT1  replica_source VKRUM     VDDA            VDDA            sky130_fd_pr__pfet_01v8_lvt  W=1     L=4  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, IKRUM
@@ -43,27 +43,35 @@ XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfe
 * The replica output reaches SUM through CC alone, so none of the replica's
 * DC current or offset reaches Rf. A weak pair senses the output against the
 * mirror diode and returns the offset current, which sets a high-pass near
-* 20 us on the replica path.
-XOA   replica_diode  replica_diode  offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low gm for a slow servo
-XOX   replica_out    replica_out    offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XOA
+* 40 us on the replica path.
+XOA1  servo_a1       replica_diode  offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ three in series, low gm for a slow servo
+XOA2  servo_a2       replica_diode  servo_a1       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOA3  replica_diode  replica_diode  servo_a2       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOX1  servo_x1       replica_out    offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XOA
+XOX2  servo_x2       replica_out    servo_x1       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOX3  replica_out    replica_out    servo_x2       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOT   offset_source  VKRUM          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, servo range of IKRUM
 XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=20 m=20                                            $ CC 4.5 pF, twenty 225 fF plates
 
-* low-pass copy of IN
-* The pseudo-resistor carries no DC current and holds lowpass at IN's DC
-* level. Its time constant is far above 10 us and only sets how slowly the
-* pair recentres after IN moves, while the servo covers the difference.
-XLA   lowpass_mid    lowpass_mid    IN             IN             sky130_fd_pr__pfet_01v8      W=0.42  L=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pseudo-resistor half
-XLB   lowpass_mid    lowpass_mid    lowpass        lowpass        sky130_fd_pr__pfet_01v8      W=0.42  L=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pseudo-resistor half
-XLC   VDDA           lowpass        VDDA           VDDA           sky130_fd_pr__pfet_01v8      W=10    L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58      $ hold capacitor near 0.8 pF
+* reference level for the second input
+* The second input sits at a copy of the Krummenacher VREF rather than at a
+* low-pass copy of IN. CC already blocks the replica's DC, and a tracking
+* low-pass would latch at power-up or add its own slow tail to the pulse.
+XQT   ref_feed       VKRUM          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, IKRUM
+XQD   ref_feed       ref_feed       VSSA           VSSA           sky130_fd_pr__nfet_01v8      W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ diode, as the IKRUM pin
+XQS   reference      ref_feed       VSSA           VSSA           sky130_fd_pr__nfet_01v8      W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 30 nA, as the VREF stack sink
+XQ1   ref_shift1     reference      VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the VREF stack
+XQ2   ref_shift      reference      ref_shift1     VDDA           sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the VREF stack
+XQ3   reference      reference      ref_shift      ref_shift      sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit at 30 nA
+XLC   VDDA           reference      VDDA           VDDA           sky130_fd_pr__pfet_01v8      W=10    L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58      $ filter near 0.8 pF, corner near 100 kHz
 
 * -----------------------------------------------------------------------------
 * Input network
 * -----------------------------------------------------------------------------
 
-XCD   IN    SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=72 m=72   $ Cd 360 fF, 2k CF
-XCF   SHFB  SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=4 m=4     $ Cf 20 fF
-XRF   SHFB  SUM   VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1604          $ Rf 1.6 MOhm, tauI 32 ns
+XCD   IN    SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=70 m=70   $ Cd 350 fF, two units under 2k CF for the simulated zero
+XCF   SHFB  SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=6 m=6     $ Cf 30 fF, gain near 30 uV/e-
+XRF   SHFB  SUM   VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1071          $ Rf 1.07 MOhm, tauI 32 ns
 
 * -----------------------------------------------------------------------------
 * Amplifier

@@ -4,9 +4,9 @@
 
 .subckt trim_dac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT IDAC VDDA VSSA
 
-* reference, 30 units
+* reference, 20 units
 * The output units run with 1.0 V on the drain and give 7% more than the
-* diode, so the reference has 30 units for an LSB of 0.857 nA.
+* diode, so the reference has 20 units for an LSB of 1.29 nA.
 XMR1     IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, 1/8 um in weak inversion, 3.6% current sigma
 XMR2     IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3     IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,16 +27,6 @@ XMR17    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.
 XMR18    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR19    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR20    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR21    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR22    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR23    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR24    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR25    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR26    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR27    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR28    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR29    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR30    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0, 1 unit
 XMU0_1   unit0   IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as the reference

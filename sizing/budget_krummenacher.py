@@ -21,7 +21,7 @@ DEVICES = [
     Device(CELL, "XSINK*",     "nfet_01v8", length=20, width=0.5,
            reason="copy of the diode stack"),
     Device(CELL, "XCKRUM",     "nfet_01v8", length=20, width=20,
-           reason="gate capacitor near 2.9 pF, overshoot of the return near 1%"),
+           reason="gate capacitor, two of them (5.8 pF), overshoot of the return near 0.7%"),
 
     # tail bias
     Device(CELL, "XPIN",       "nfet_01v8", length=20, width=1,

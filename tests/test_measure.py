@@ -102,6 +102,19 @@ class Counting(unittest.TestCase):
 
 class Levels(unittest.TestCase):
 
+    def test_recovery_of_either_sign(self):
+        import math
+        time = [index * 1e-9 for index in range(1000)]
+        down = [1.0 - 0.1 * math.exp(-moment / 150e-9) if moment > 0 else 1.0 for moment in time]
+        up = [1.0 + 0.1 * math.exp(-moment / 75e-9) if moment > 0 else 1.0 for moment in time]
+        self.assertAlmostEqual(measure.recovery_time(time, down, 1.0, 0, 999e-9) * 1e9, 149, delta=1.5)
+        self.assertAlmostEqual(measure.recovery_time(time, up, 1.0, 0, 999e-9) * 1e9, 74, delta=1.5)
+
+    def test_no_recovery(self):
+        time = [0.0, 1.0, 2.0]
+        with self.assertRaises(MeasureError):
+            measure.recovery_time(time, [1.0, 0.5, 0.5], 1.0, 0, 2)
+
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
 
     def test_largest_deviation_keeps_its_sign(self):
@@ -163,6 +176,14 @@ class PixelTrain(unittest.TestCase):
 
     photons = [(1e-6, 2210), (2e-6, 500), (3e-6, 8000), (4e-6, 2210), (6e-6, 8000), (6.2e-6, 2210)]
 
+    def amplifier(self, moment):
+        import math
+        level = 0.95
+        for start, charge in self.photons:
+            if moment > start:
+                level -= 5.34e-6 * charge * math.exp(-(moment - start) / 160e-9)
+        return level
+
     def shaper(self, moment, tail):
         import math
         level = 1.0
@@ -177,14 +198,14 @@ class PixelTrain(unittest.TestCase):
     def run_case(self, tail=0.0, drop=None):
         folder = Path(self.tmp.name)
         vth = 1.0 + 30e-6 * 1105
-        lines = ["time v(vdda) v(hit) v(xpix.sh)"]
+        lines = ["time v(vdda) v(hit) v(xpix.sh) v(xpix.aout)"]
         for index in range(7500 * 2):
             moment = index * 0.5e-9
             sh = self.shaper(moment, tail)
             hit = 1.8 if sh > vth else 0.0
             if drop is not None and drop[0] <= moment < drop[1]:
                 hit = 0.0
-            lines.append("{:.6e} 1.8 {} {:.9f}".format(moment, hit, sh))
+            lines.append("{:.6e} 1.8 {} {:.9f} {:.9f}".format(moment, hit, sh, self.amplifier(moment)))
         (folder / "train.dat").write_text("\n".join(lines) + "\n")
         (folder / "photons.txt").write_text("".join("{} {}\n".format(*photon) for photon in self.photons))
         (folder / "threshold.txt").write_text("{} 1.0 {}\n".format(vth, 1 / 30e-6))
@@ -204,6 +225,8 @@ class PixelTrain(unittest.TestCase):
         self.assertAlmostEqual(result["tot_ns"], 2.446 * 32, delta=1.5)
         self.assertLess(abs(result["residual_pct"]), 0.2)
         self.assertLess(result["undershoot_e"], 1)
+        self.assertAlmostEqual(result["return_2210_ns"], 160, delta=1)
+        self.assertAlmostEqual(result["return_8000_ns"], 160, delta=1)
 
     def test_undershoot_reads_negative(self):
         result = self.run_case(tail=-0.1)

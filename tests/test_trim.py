@@ -80,5 +80,19 @@ class Output(unittest.TestCase):
             trim.parse_value(["highest_value = $&highest"], "highest")
 
 
+class Bracket(unittest.TestCase):
+
+    def test_first_codes_bracket_wide(self):
+        self.assertEqual(trim.predict({}, 16), (trim.TARGET_E, 300.0))
+        self.assertEqual(trim.predict({16: 900.0}, 24), (900.0, 300.0))
+
+    def test_later_codes_follow_the_slope(self):
+        center, half = trim.predict({16: 900.0, 24: 540.0}, 12)
+        self.assertAlmostEqual(center, 1080.0)
+        self.assertAlmostEqual(half, 30.0)
+        center, _ = trim.predict({16: 540.0, 24: 900.0}, 12)
+        self.assertAlmostEqual(center, 360.0)
+
+
 if __name__ == "__main__":
     unittest.main()
