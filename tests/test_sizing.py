@@ -87,6 +87,30 @@ class Sizing(unittest.TestCase):
             self.assertTrue(used, "{}.{} matches no device".format(row["cell"], row["name"]))
 
 
+class Cells(unittest.TestCase):
+    """Blocks are the kit's transistors, with junction areas, and no ideal element."""
+
+    def test_junction_areas(self):
+        for path in sorted((ROOT / "cells").glob("*.spice")):
+            for line in logical_lines(path):
+                words = line.split()
+                if words[0][0] in "xX" and any(MOS.match(word) for word in words):
+                    values = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line.lower()))
+                    for key in ("ad", "as", "pd", "ps"):
+                        self.assertGreater(float(values.get(key, 0)), 0, "{}: {} has no {}".format(path.name, words[0], key))
+
+    def test_no_ideal_elements(self):
+        for path in sorted((ROOT / "cells").glob("*.spice")):
+            for line in logical_lines(path):
+                first = line.split()[0]
+                if first.startswith("."):
+                    continue
+                self.assertIn(first[0].lower(), "xc", "{}: {} is not a kit device or a wire load".format(path.name, first))
+                if first[0].lower() == "c":
+                    self.assertIn("estimated wire load", Path(path).read_text().split(first, 1)[1].split("\n")[0],
+                                  "{}: {} is a plain capacitor that is not a wire load".format(path.name, first))
+
+
 class Parser(unittest.TestCase):
 
     def test_continuation_and_comment(self):

@@ -1,0 +1,162 @@
+=====================
+Caepix design notes
+=====================
+
+Each entry records a failure met while the first cut was designed, with its
+cause and the fix that went in. Figures are from the schematic at the typical
+corner unless a corner is named, and come from ``signoff sim`` on the bench
+given or from the study script given.
+
+1. Charge amplifier and Krummenacher network
+============================================
+
+The failures below were met on the core before the pixel was joined.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - AOUT overshot by 30% on its return after 8000 e- with the planned
+       pair of two 0.42/20 um units in series and CF of 15 fF
+       (``make study``, ideal integrator).
+     - The channel delay of the long pair is comparable with tauF, so the
+       return has complex poles.
+     - CF of 30 fF and one 0.42/4 um unit a side, at half the overdrive.
+       The same study shows no overshoot and a 1/e time of 161 ns.
+   * - The operating point gave NaN at ss_cold and ss_hot.
+     - The kit's ss model of a 0.42/20 um nfet_01v8 returns NaN near
+       VDS = 0.
+     - Every long NMOS unit is 0.5 um wide.
+   * - The input branch ran at 22 uA instead of 30 uA.
+     - The pfet_01v8 threshold depends on width (1.003 V at 1.74 um,
+       1.049 V at 17.4 um), so a wide load does not copy a narrow diode.
+     - The load is ten units of the bias diode.
+   * - The cascode node sat at 0.54 V.
+     - The same width effect, and a triode bias device 16 um long.
+     - Three bias units in series and a 10 um triode device give 0.30 V.
+   * - The loop bench with CF on AOUT read only the Krummenacher loop
+       (0.98 MHz).
+     - A cut between AOUT and FB left the CF path closed.
+     - CF sits between IN and FB, so the cut opens every feedback path.
+   * - The first ENC estimate was 234 e-.
+     - Noise of the IKRUM mirror and the VREF stack reached IN through
+       VKRUM and VREF.
+     - Gate capacitors on VKRUM and VREF and 20 um long mirrors.
+   * - The leakage sink alone gives about 130 e- of ENC.
+     - Its 30 nA of drain current at a 32 ns shaping time. Longer stacks of
+       one to eight units all gave 127 to 137 e-.
+     - Not fixed. ENC is within its limit at every corner, and the stretch
+       row is missed at ss_hot.
+
+2. Shaper
+=========
+
+The failures below were met on the shaper alone and then in the pixel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Loop crossover 7.9 MHz with 39 degrees.
+     - Large output-device gate and a 2 uA first stage put the second pole
+       low.
+     - Output device at L = 0.5 um and a 3 uA first stage, then smaller lvt
+       mirror loads.
+   * - The replica's offset would move the baseline by about 600 e-
+       (estimated from the kit's mismatch coefficients).
+     - The 11 nA sigma of the replica pair reaches Rf at DC.
+     - The replica output reaches SUM through CC (4.5 pF), and a weak pair
+       returns its DC current.
+   * - Baseline sigma of 78 mV over mismatch.
+     - The IBL mirror chain into the baseline resistor mismatched by 7%.
+     - IBL flows straight through its pin diode and the 250 kOhm resistor.
+   * - Gain of 44 uV/e- in the first joined pixel, above the 40 uV/e-
+       limit.
+     - The estimate 0.85 (q/CF)(Cd/Cf)/e, 30 uV/e-, was a third below the
+       simulated peak of the joined chain.
+     - Cf of 30 fF (six units) and Rf of 1.07 MOhm give 28.0 uV/e-. The DAC
+       reference went from 30 to 20 units to keep the LSB near 45 e-.
+   * - Residual of -1.34% of the peak 300 ns after 8000 e-, against the
+       project's 1% row.
+     - Two slow tails: the Krummenacher leakage loop lifts AOUT by 1.2% of
+       the step about 1.5 us later, and the CC servo returns the replica's
+       charge with 20 us.
+     - CKRUM doubled to 5.8 pF, the servo pair made of three units in
+       series (about 40 us), and Cd trimmed to 70 units. The residual is
+       -0.35 to -0.58% over the corners.
+   * - The residual reached -1.9% at ss_hot.
+     - A one-plate CF and the 5 fF units of Cd spread differently over the
+       capacitor corners, so Cd/CF moved by 7%.
+     - CF is six units of the shaper's cell, so the zero tracks tauF at
+       every corner.
+   * - After the supply ramp the gain was 13% low.
+     - The pseudo-resistor that made the replica's low-pass input latched
+       at 1.54 V when AOUT overshot during power-up, which left the replica
+       output at 0.01 V.
+     - The second input is a copy of the Krummenacher VREF stack. CC
+       already blocks the replica's DC, so no tracking low-pass is needed.
+   * - The shaper baseline was still 1.1 mV off 200 us after the ramp.
+     - The CC servo settles with about 40 us.
+     - The start-up run lasts 400 us, where the baseline is within 1 uV.
+
+3. Discriminator and trim DAC
+=============================
+
+The failures below were met on the block benches ``discriminator`` and
+``trim_dac``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Delays of 240 and 138 ns with a mirror-loaded first stage.
+     - The high-gain first stage saturates at rest and slews 0.5 to 1 V on
+       a fraction of a microampere.
+     - A resistor-loaded first stage with a gain near 7.
+   * - 1.8 to 3.7 mV of extra offset from lvt diode loads.
+     - Poor matching and large diode capacitance.
+     - One shared diode with matched poly resistors.
+   * - The output low level sat at 0.5 to 1 V with an NMOS second stage.
+     - The inverter's NMOS stayed on during hits.
+     - An lvt PMOS second stage with an NMOS mirror.
+   * - The input pair entered triode at ss_cold.
+     - 420 kOhm loads and a narrow shared diode.
+     - 350 kOhm loads and a 4 um wide diode.
+   * - The delay is 12 to 20 ns, not a few nanoseconds.
+     - The first stage's time constant (350 kOhm and 17 fF) is set by the
+       offset budget at 2 uA a stage.
+     - Not fixed in this cut. Time over threshold is within its limit at
+       every corner. At 4 uA a stage the delays fall to 7 to 10 ns.
+   * - The LSB came out 7% high.
+     - The output units run with 1.0 V on the drain against 0.39 V on the
+       reference diode.
+     - The reference count carries the 7%.
+
+4. Testbenches
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop benches read crossings near 90 MHz with margins of 450
+       degrees.
+     - The test-pulse source carried an AC value, which drove the loops
+       during the loop runs. The continuous phase also gathered whole turns.
+     - The AC value is set only in the ENC run, and the margin is read from
+       the turn that holds the crossing.
+   * - The first noise run saved no noise vectors.
+     - A ``save`` for the gain transient also limited the noise analysis.
+     - The saves are cleared before ``noise``.
