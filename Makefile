@@ -44,7 +44,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test pending
+check: test
 	signoff run $(CONFIG)
 
 clean:
