@@ -48,8 +48,8 @@ The failures below were met on the core before the pixel was joined.
    * - The leakage sink alone gives about 130 e- of ENC.
      - Its 30 nA of drain current at a 32 ns shaping time. Longer stacks of
        one to eight units all gave 127 to 137 e-.
-     - Not fixed. ENC is within its limit at every corner, and the stretch
-       row is missed at ss_hot.
+     - Not fixed. ENC is 137 to 191 e- rms over the corners, within its
+       limit, and 162 e- rms at tt, within the stretch goal.
 
 2. Shaper
 =========

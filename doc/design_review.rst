@@ -65,7 +65,7 @@ own configuration that are printed and gate nothing.
        with its offset kept off Rf.
      - ``tail_residual`` at -20 and 70 C; untrimmed spread in ``trim``.
      - Residual -0.58% at ss_cold and -0.50% at ss_hot. Untrimmed spread
-       UNTRIMMED e- rms at tt.
+       208 e- rms at tt.
    * - 6
      - With the replica referenced to VREF, leakage moved the baseline by
        270 to 540 e- per nA, and 1 Mcps by 95 to 190 e-.
@@ -83,7 +83,8 @@ own configuration that are printed and gate nothing.
      - serious
      - CF of 30 fF and tauF near 160 ns (0.28 of IKRUM/2 at tt).
      - ``return_2210_ns`` and ``return_8000_ns`` in ``pixel``.
-     - Fixed. 160 and 161 ns at tt, 115 and 117 ns at ff_cold.
+     - Fixed. 160 and 161 ns at tt, 115 and 117 ns at ff_cold, where
+       8000 e- draws 0.37 of IKRUM/2.
    * - 8
      - The shaper's output and its feedback end were one node, so its loop
        could not be opened.
@@ -98,7 +99,7 @@ own configuration that are printed and gate nothing.
      - One VTH from the deck with mismatch off; a threshold is the charge,
        to 4 e-, at which HIT first crosses VDDA/2.
      - ``trim``, 30 samples at tt; ``tests/test_trim.py``.
-     - Met. Trimmed spread TRIMMED e- rms.
+     - Met. Trimmed spread 17.3 e- rms, codes 8 to 26.
    * - 10
      - A model fed with an ideal step overestimated the peak by 10.6%.
      - serious

@@ -41,8 +41,8 @@ on the commit that carries this table.
 | ENC | at most 250 e- rms | 191 e- rms | ss_hot | schematic |
 | Charge amplifier phase margin | at least 55 deg | 96.8 deg | ss_cold | schematic |
 | Shaper phase margin | at least 55 deg | 84.6 deg | ff_cold | schematic |
-| Threshold dispersion after trim, 30 samples | at most 40 e- rms | TRIMMED | tt | schematic |
-| Threshold dispersion at the middle code | printed | UNTRIMMED | tt | schematic |
+| Threshold dispersion after trim, 30 samples | at most 40 e- rms | 17.3 e- rms | tt | schematic |
+| Threshold dispersion at the middle code | printed | 208 e- rms | tt | schematic |
 | Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.41% | ff_hot | schematic |
 | ENC (stretch) | at most 180 e- rms at tt | 162 e- rms | tt | schematic |
 | Model peak against transistors | at most 5% | no model yet | | |
