@@ -52,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* start-up from 0 V and idle supply current
+* start-up from 0 V, idle supply current, one photon at the end
 alterparam start = 0
 reset
 save v(vdda) i(vdda) v(xpix.sh) v(xpix.aout)

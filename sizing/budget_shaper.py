@@ -19,7 +19,7 @@ DEVICES = [
     Device(CELL, "XRM",  "nfet_01v8", length=2, current=0.21e-6, gm_id=20,
            reason="matched to XRD"),
 
-    # offset servo and low-pass copy
+    # offset servo and reference level
     Device(CELL, "XOA*", "pfet_01v8_lvt", length=20, width=0.42,
            reason="three in series at the longest bin for a low gm, servo time near 40 us on CC"),
     Device(CELL, "XOX*", "pfet_01v8_lvt", length=20, width=0.42,
