@@ -15,7 +15,7 @@ Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HI
 
 .param tcal = 0.5u
 .csparam tcal = tcal
-Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+1n} {2210*icharge} {tcal+1n+width} {2210*icharge} {tcal+2n+width} 0)
+Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+edge} {2210*icharge} {tcal+edge+width} {2210*icharge} {tcal+2*edge+width} 0)
 
 .control
 set num_threads=1

@@ -11,17 +11,16 @@ Caepix linearity: shaper peak from 1000 to 8000 e-
 Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
 
 .param tinj = 0.3u
-Iinj 0 IN pulse(0 0 {tinj} 1n 1n {width} 1)
-.csparam icharge = icharge
+.param qinj = 1000
+Iinj 0 IN pwl(0 0 {tinj} 0 {tinj+edge} {qinj*icharge} {tinj+edge+width} {qinj*icharge} {tinj+2*edge+width} 0)
 
 .control
 set num_threads=1
 save v(xpix.sh)
-set scale = "$&icharge"
 echo "charge peak" > peaks.txt
 foreach charge 1000 2000 3000 4000 5000 6000 7000 8000
-  let amplitude = $charge * $scale
-  alter @iinj[pulse] = [ 0 $&amplitude 0.3u 1n 1n 4n 1 ]
+  alterparam qinj = $charge
+  reset
   tran 0.2n 0.9u
   meas tran base find v(xpix.sh) at=0.29u
   meas tran top max v(xpix.sh) from=0.3u to=0.8u

@@ -29,22 +29,23 @@ Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HI
 .param t5 = 6u      q5 = 8000
 .param t6 = 6.2u    q6 = 2210
 .param tcal = 0.5u
+.csparam ttp=ttp
 .csparam t1=t1 t2=t2 t3=t3 t4=t4 t5=t5 t6=t6 q1=q1 q2=q2 q3=q3 q4=q4 q5=q5 q6=q6 tcal=tcal
 
-Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+1n} {cal_on*2210*icharge} {tcal+1n+width} {cal_on*2210*icharge} {tcal+2n+width} 0)
+Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+edge} {cal_on*2210*icharge} {tcal+edge+width} {cal_on*2210*icharge} {tcal+2*edge+width} 0)
 Itrain  0  IN  pwl(0 0
-+ {t1} 0 {t1+1n} {train_on*q1*icharge} {t1+1n+width} {train_on*q1*icharge} {t1+2n+width} 0
-+ {t2} 0 {t2+1n} {train_on*q2*icharge} {t2+1n+width} {train_on*q2*icharge} {t2+2n+width} 0
-+ {t3} 0 {t3+1n} {train_on*q3*icharge} {t3+1n+width} {train_on*q3*icharge} {t3+2n+width} 0
-+ {t4} 0 {t4+1n} {train_on*q4*icharge} {t4+1n+width} {train_on*q4*icharge} {t4+2n+width} 0
-+ {t5} 0 {t5+1n} {train_on*q5*icharge} {t5+1n+width} {train_on*q5*icharge} {t5+2n+width} 0
-+ {t6} 0 {t6+1n} {train_on*q6*icharge} {t6+1n+width} {train_on*q6*icharge} {t6+2n+width} 0)
++ {t1} 0 {t1+edge} {train_on*q1*icharge} {t1+edge+width} {train_on*q1*icharge} {t1+2*edge+width} 0
++ {t2} 0 {t2+edge} {train_on*q2*icharge} {t2+edge+width} {train_on*q2*icharge} {t2+2*edge+width} 0
++ {t3} 0 {t3+edge} {train_on*q3*icharge} {t3+edge+width} {train_on*q3*icharge} {t3+2*edge+width} 0
++ {t4} 0 {t4+edge} {train_on*q4*icharge} {t4+edge+width} {train_on*q4*icharge} {t4+2*edge+width} 0
++ {t5} 0 {t5+edge} {train_on*q5*icharge} {t5+edge+width} {train_on*q5*icharge} {t5+2*edge+width} 0
++ {t6} 0 {t6+edge} {train_on*q6*icharge} {t6+edge+width} {train_on*q6*icharge} {t6+2*edge+width} 0)
 
 * one 2210 e- photon at the end of the start-up run
-Iramp   0  IN  pwl(0 0 {settle} 0 {settle+1n} {(1-start)*2210*icharge} {settle+1n+width} {(1-start)*2210*icharge} {settle+2n+width} 0)
+Iramp   0  IN  pwl(0 0 {settle} 0 {settle+edge} {(1-start)*2210*icharge} {settle+edge+width} {(1-start)*2210*icharge} {settle+2*edge+width} 0)
 
 * 1 Mcps of 2210 e- photons, periodic, for the baseline under rate
-Irate   0  IN  pulse(0 {rate_on*2210*icharge} 1u 1n 1n {width} 1u)
+Irate   0  IN  pulse(0 {rate_on*2210*icharge} 1u {edge} {edge} {width} 1u)
 
 .control
 set num_threads=1
@@ -87,7 +88,7 @@ echo "aout_v = $&v(xpix.aout)"
 echo "sum_v = $&v(xpix.sum)"
 echo "sh_v = $&v(xpix.sh)"
 echo "vkrum_v = $&v(xpix.vkrum)"
-echo "vref_v = $&v(xpix.xcore.xfeedback.vref)"
+echo "vref_v = $&v(xpix.vref)"
 echo "cascode_v = $&v(xpix.xcore.xamplifier.cascode)"
 set aout_op = "$&v(xpix.aout)"
 let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
@@ -120,6 +121,7 @@ if peak <= 0
   quit 1
 end
 let gain_uv_e = peak / 2210 * 1e6
+set peak_cal = "$&peak"
 echo "gain_uv_e = $&gain_uv_e"
 let vth_set = base + peak / 2
 let e_per_v = 2210 / peak
@@ -141,6 +143,20 @@ meas tran base_coarse find v(xpix.sh) at=$&t_base
 meas tran top_coarse max v(xpix.sh) from=$&tcal to=$&t_top
 let startup_gain_pct = ($peak_ramp / (top_coarse - base_coarse) - 1) * 100
 echo "startup_gain_pct = $&startup_gain_pct"
+
+* test pulse through CTEST against the calibration photon
+alterparam cal_on = 0
+alterparam tp_on = 1
+reset
+save v(xpix.sh)
+tran 0.2n $&t_end
+let t_base = ttp - 10n
+let t_top = ttp + 500n
+meas tran base_tp find v(xpix.sh) at=$&t_base
+meas tran top_tp max v(xpix.sh) from=$&ttp to=$&t_top
+let testpulse_error_pct = ((top_tp - base_tp) / $peak_cal - 1) * 100
+echo "testpulse_error_pct = $&testpulse_error_pct"
+alterparam tp_on = 0
 
 * photon train at half the calibration peak
 alterparam cal_on = 0

@@ -9,9 +9,13 @@
 .param start    = 1         $ 0: supplies ramp from 0 V, 1: from the operating point
 .param ramp     = 2u
 .param ileak    = 1n
-.param electron = 1.602e-19
+.param electron = 1.602177e-19
+.param edge     = 1n        $ rise and fall of a photon's current pulse
 .param width    = 4n        $ flat top of a photon's current pulse
-.param icharge  = {electron/width}
+.param icharge  = {electron/(width+edge)}   $ the trapezoid's area is its height times width plus edge
+.param tp_on    = 0
+.param tp_step  = 70.8m     $ 2210 e- on a 5 fF CTEST
+.param ttp      = 0.5u
 .param trim0 = 0  trim1 = 0  trim2 = 0  trim3 = 0  trim4 = 1
 
 * -----------------------------------------------------------------------------
@@ -45,8 +49,8 @@ Rtrim2  T2     TRIM2  1k
 Rtrim3  T3     TRIM3  1k
 Rtrim4  T4     TRIM4  1k
 
-* test pulse input held low
-Vtp     TPS    0      0
+* test pulse, a step of tp_step through CTEST when tp_on is 1
+Vtp     TPS    0      pwl(0 0 {ttp} 0 {ttp+edge} {tp_on*tp_step})
 Rtp     TPS    TP     50
 
 * -----------------------------------------------------------------------------

@@ -20,6 +20,9 @@ SPAN_E = 4000               # largest charge tried in a search
 INJECT_AT = 100e-9
 WATCH = 300e-9              # HIT must cross within this long after the injection
 STEP = 0.5e-9
+ELECTRON = 1.602177e-19
+EDGE = 1e-9                 # photon current pulse: trapezoid with these edges and flat top
+WIDTH = 4e-9
 SENTINEL = "__trim_done__"
 
 
@@ -179,10 +182,16 @@ def deck_text(header, netlist, pdk):
         ".include {}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice".format(pdk),
         ".include {}".format(ROOT / "benches/pixel_fixture.spice"),
         "Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel",
-        "Iinj 0 IN pulse(0 0 {} 1n 1n {{width}} 1)".format(INJECT_AT),
+        "Iinj 0 IN pulse(0 0 {} {} {} {} 1)".format(INJECT_AT, EDGE, EDGE, WIDTH),
         ".end",
         "",
     ])
+
+
+def inject_command(charge):
+    """Photon of charge electrons on Iinj; the trapezoid's area is its height times WIDTH + EDGE."""
+    amplitude = charge * ELECTRON / (WIDTH + EDGE)
+    return "alter @iinj[pulse] = [ 0 {:.6e} {} {} {} {} 1 ]".format(amplitude, INJECT_AT, EDGE, EDGE, WIDTH)
 
 
 class Pixel:
@@ -193,8 +202,7 @@ class Pixel:
         self.vdd = vdd
 
     def inject(self, charge):
-        amplitude = charge * 1.602e-19 / 4e-9
-        return "alter @iinj[pulse] = [ 0 {:.6e} {} 1n 1n 4n 1 ]".format(amplitude, INJECT_AT)
+        return inject_command(charge)
 
     def peak(self):
         """Shaper baseline and 2210 e- peak, in volts."""

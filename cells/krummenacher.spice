@@ -2,11 +2,11 @@
 * krummenacher.spice   Krummenacher feedback, leakage path, VREF stack
 * =============================================================================
 
-.subckt krummenacher IN FB IKRUM VKRUM VDDA VSSA
+.subckt krummenacher IN FB IKRUM VKRUM VREF VDDA VSSA
 
 * pair and tail, wells on the common source
 XTAIL       common   VKRUM   VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=1    L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58          $ tail copy, IKRUM
-XREF        IN       vref    common   common  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit
+XREF        IN       VREF    common   common  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit
 XFB         leak     FB      common   common  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit
 
 * leakage path, held on CKRUM
@@ -33,10 +33,10 @@ XHOLDKRUM   VDDA     VKRUM   VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=14 
 * reference level
 * The top pair of the stack drops a little more than the tail needs, and the
 * bottom unit repeats the pair's VSG at 30 nA, so VREF tracks the headroom.
-XSTACKSINK  vref     IKRUM   VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 30 nA, half of the pin diode
-XSHIFT1     shift1   vref    VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ drop near 0.3 V
-XSHIFT2     shift    vref    shift1   VDDA    sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ drop near 0.3 V
-XLEVEL      vref     vref    shift    shift   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit at 30 nA
-XHOLDREF    VDDA     vref    VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=14   L=14  ad=4.06 as=4.06 pd=28.58 ps=28.58        $ filters the stack noise off VREF
+XSTACKSINK  VREF     IKRUM   VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 30 nA, half of the pin diode
+XSHIFT1     shift1   VREF    VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ drop near 0.3 V
+XSHIFT2     shift    VREF    shift1   VDDA    sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ drop near 0.3 V
+XLEVEL      VREF     VREF    shift    shift   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit at 30 nA
+XHOLDREF    VDDA     VREF    VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=14   L=14  ad=4.06 as=4.06 pd=28.58 ps=28.58        $ filters the stack noise off VREF
 
 .ends krummenacher

@@ -2,7 +2,7 @@
 * shaper.spice         pole-zero replica, CR-RC amplifier, baseline reference
 * =============================================================================
 
-.subckt shaper IN SUM SHA SHFB SH VKRUM IBSH IBL VDDA VSSA
+.subckt shaper IN SUM SHA SHFB SH VKRUM VREF IBSH IBL VDDA VSSA
 
 * -----------------------------------------------------------------------------
 * Replica transconductor
@@ -16,13 +16,13 @@ XRA4  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfe
 XRA5  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
 XRA6  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
 
-* pair, B side on the reference level
-XRB1  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB2  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB3  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB4  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB5  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB6  replica_out    reference replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+* pair, B side on the Krummenacher VREF
+XRB1  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB2  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB3  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB4  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB5  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB6  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
 
 * tail, six copies of the VKRUM diode
 XRT1  replica_source VKRUM     VDDA            VDDA            sky130_fd_pr__pfet_01v8_lvt  W=1     L=4  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, IKRUM
@@ -52,18 +52,6 @@ XOX2  servo_x2       replica_out    servo_x1       offset_source  sky130_fd_pr__
 XOX3  replica_out    replica_out    servo_x2       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOT   offset_source  VKRUM          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, servo range of IKRUM
 XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=20 m=20                                            $ CC 4.5 pF, twenty 225 fF plates
-
-* reference level for the second input
-* The second input sits at a copy of the Krummenacher VREF rather than at a
-* low-pass copy of IN. CC already blocks the replica's DC, and a tracking
-* low-pass would latch at power-up or add its own slow tail to the pulse.
-XQT   ref_feed       VKRUM          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, IKRUM
-XQD   ref_feed       ref_feed       VSSA           VSSA           sky130_fd_pr__nfet_01v8      W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ diode, as the IKRUM pin
-XQS   reference      ref_feed       VSSA           VSSA           sky130_fd_pr__nfet_01v8      W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 30 nA, as the VREF stack sink
-XQ1   ref_shift1     reference      VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the VREF stack
-XQ2   ref_shift      reference      ref_shift1     VDDA           sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the VREF stack
-XQ3   reference      reference      ref_shift      ref_shift      sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit at 30 nA
-XLC   VDDA           reference      VDDA           VDDA           sky130_fd_pr__pfet_01v8      W=10    L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58      $ filter near 0.8 pF, corner near 100 kHz
 
 * -----------------------------------------------------------------------------
 * Input network

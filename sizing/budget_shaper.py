@@ -19,27 +19,13 @@ DEVICES = [
     Device(CELL, "XRM",  "nfet_01v8", length=2, current=0.21e-6, gm_id=20,
            reason="matched to XRD"),
 
-    # offset servo and reference level
+    # offset servo
     Device(CELL, "XOA*", "pfet_01v8_lvt", length=20, width=0.42,
            reason="three in series at the longest bin for a low gm, servo time near 40 us on CC"),
     Device(CELL, "XOX*", "pfet_01v8_lvt", length=20, width=0.42,
            reason="matched to XOA"),
     Device(CELL, "XOT",  "pfet_01v8_lvt", length=4, width=1,
            reason="copy of the VKRUM diode, servo range of IKRUM"),
-    Device(CELL, "XQT",  "pfet_01v8_lvt", length=4, width=1,
-           reason="copy of the VKRUM diode, IKRUM for the reference"),
-    Device(CELL, "XQD",  "nfet_01v8", length=20, width=1,
-           reason="same as the IKRUM pin diode of the Krummenacher cell"),
-    Device(CELL, "XQS",  "nfet_01v8", length=20, width=0.5,
-           reason="same as the VREF stack sink, 30 nA"),
-    Device(CELL, "XQ1",  "pfet_01v8_lvt", length=20, width=0.42,
-           reason="same as the VREF stack's level shift"),
-    Device(CELL, "XQ2",  "pfet_01v8_lvt", length=20, width=0.42,
-           reason="same as the VREF stack's level shift"),
-    Device(CELL, "XQ3",  "pfet_01v8_lvt", length=4, width=0.42,
-           reason="Krummenacher unit at 30 nA, as at the bottom of the VREF stack"),
-    Device(CELL, "XLC",  "pfet_01v8", length=10, width=10,
-           reason="filter capacitor near 0.8 pF on the reference"),
 
     # amplifier
     Device(CELL, "XSD",  "nfet_01v8", length=2, current=1e-6, gm_id=12,
