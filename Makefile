@@ -5,10 +5,12 @@
 PYTHON  ?= python3
 CONFIG  := signoff/caepix.toml
 CORNER  ?= tt
+CROSSINGS := ss_cold_typical_passives,ff_hot_low_supply,ss_low_passives,ff_high_passives
+CROSSING_BENCHES := csa_loop shaper_loop discriminator trim_dac
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables sizes study test pixel bench check pending clean
+.PHONY: all tables sizes study test pixel bench crossings check pending clean
 
 all: tables sizes
 
@@ -39,6 +41,13 @@ pixel:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+crossings:
+	mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) > build/crossings/$$bench.log 2>&1 || status=1; \
+		cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -42,6 +42,14 @@ if v(OUT) > 0.1 * v(half)
   quit 1
 end
 
+* saturation margins of the pair and tail at rest
+let margin_m2 = (@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let margin_m3 = (@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let margin_m4 = (@m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+echo "tail_margin_mv = $&margin_m2"
+echo "pair_margin_p_mv = $&margin_m3"
+echo "pair_margin_n_mv = $&margin_m4"
+
 * input capacitance at the threshold
 alter Vsh dc = 1.033
 ac lin 1 1meg 1meg

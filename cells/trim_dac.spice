@@ -70,7 +70,7 @@ XMU4_15  unit4   IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.
 XMU4_16  unit4   IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering switches
-XMS0     IOUT    TRIM0 unit0 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, carries at most 14 nA
+XMS0     IOUT    TRIM0 unit0 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, bit 4 carries about 21 nA
 XMD0     VDDA    dump0 unit0 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, keeps the unit conducting
 XMS1     IOUT    TRIM1 unit1 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD1     VDDA    dump1 unit1 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
