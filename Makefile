@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables sizes study test pixel bench check pending clean
+.PHONY: all tables sizes study layout test pixel bench check pending clean
 
 all: tables sizes
 
@@ -26,6 +26,13 @@ sizes: tables
 
 study:
 	$(PYTHON) sizing/return_study.py build/return_study
+
+# -----------------------------------------------------------------------------
+# Layout of the core
+# -----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/csa_core.py --out build/gds
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,498 @@
+# =============================================================================
+# csa_core.py          gdstk layout of the charge amplifier core
+# =============================================================================
+
+import argparse
+import pathlib
+
+import gdstk
+
+# -----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# -----------------------------------------------------------------------------
+
+LAYER = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "npc":    (95, 20),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "lvtn":   (125, 44),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via1":   (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
+}
+
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# -----------------------------------------------------------------------------
+# Rules and pitches, nm
+# -----------------------------------------------------------------------------
+
+CUT_LICON   = 170
+CUT_MCON    = 170
+CUT_VIA1    = 150
+CUT_VIA2    = 200
+CUT_VIA3    = 200
+PITCH_LICON = 340
+PITCH_MCON  = 360
+SD_CONTACT  = 360     # contacted source or drain between gates
+SD_BARE     = 250     # uncontacted node of a series stack
+GATE_EXT    = 180     # poly past diffusion on the side without a head
+HEAD        = 330     # poly head holding one row of licons
+WIRE        = 260     # met1 and met2 routing width, holds a via1 pad
+WIRE3       = 400     # met3 and met4 routing width
+IMPLANT     = 125     # nsdm and psdm past diffusion and tap
+WELL        = 180     # nwell past pdiff and ntap
+LVT         = 180     # lvtn past the gate
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+
+
+class Drawing:
+    """Rectangles by layer in nm, written to a gdstk cell at the end."""
+
+    def __init__(self, name):
+        self.name = name
+        self.shapes = {layer: [] for layer in LAYER}
+        self.labels = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.shapes[layer].append((x0, y0, x1, y1))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, net, x0, y0, x1, y1):
+        self.labels.append((layer, net, x0, y0, x1, y1))
+
+    def cuts(self, layer, size, pitch, x0, y0, x1, y1):
+        """Centred array of square cuts inside a box; at least one."""
+        nx = max(1, (x1 - x0 - size) // pitch + 1)
+        ny = max(1, (y1 - y0 - size) // pitch + 1)
+        sx = snap((x0 + x1 - (nx - 1) * pitch - size) // 2)
+        sy = snap((y0 + y1 - (ny - 1) * pitch - size) // 2)
+        placed = []
+        for i in range(nx):
+            for j in range(ny):
+                placed.append(self.box(layer, sx + i * pitch, sy + j * pitch,
+                                       sx + i * pitch + size, sy + j * pitch + size))
+        return placed
+
+    def cell(self):
+        cell = gdstk.Cell(self.name)
+        for layer, boxes in self.shapes.items():
+            if not boxes:
+                continue
+            number, datatype = LAYER[layer]
+            polygons = [gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000))
+                        for a, b, c, d in boxes]
+            merged = gdstk.boolean(polygons, [], "or", layer=number, datatype=datatype)
+            cell.add(*merged)
+        for layer, net, x0, y0, x1, y1 in self.labels:
+            number, datatype = PIN[layer]
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                     layer=number, datatype=datatype))
+            number, datatype = LABEL[layer]
+            cell.add(gdstk.Label(net, ((x0 + x1) / 2000, (y0 + y1) / 2000),
+                                 layer=number, texttype=datatype))
+        return cell
+
+
+def snap(value, grid=5):
+    return int(round(value / grid)) * grid
+
+
+# -----------------------------------------------------------------------------
+# Contacts and vias
+# -----------------------------------------------------------------------------
+
+
+def mcon_pad(d, x, y):
+    """li to met1 at one point, met1 pad sized for a via1 as well."""
+    d.box("li", x - 85, y - 85, x + 85, y + 85)
+    d.box("mcon", x - 85, y - 85, x + 85, y + 85)
+    d.box("met1", x - WIRE // 2, y - 160, x + WIRE // 2, y + 160)
+
+
+def via1(d, x, y):
+    d.box("via1", x - 75, y - 75, x + 75, y + 75)
+    d.box("met1", x - WIRE // 2, y - 160, x + WIRE // 2, y + 160)
+    d.box("met2", x - 160, y - WIRE // 2, x + 160, y + WIRE // 2)
+
+
+def via2(d, x, y):
+    d.box("via2", x - 100, y - 100, x + 100, y + 100)
+    d.box("met2", x - 185, y - 140, x + 185, y + 140)
+    d.box("met3", x - 200, y - 200, x + 200, y + 200)
+
+
+def via3(d, x, y):
+    d.box("via3", x - 100, y - 100, x + 100, y + 100)
+    d.box("met3", x - 200, y - 200, x + 200, y + 200)
+    d.box("met4", x - 200, y - 200, x + 200, y + 200)
+
+
+def m1(d, x, y0, y1, width=WIRE):
+    d.box("met1", x - width // 2, y0, x + width // 2, y1)
+
+
+def m2(d, y, x0, x1, width=WIRE):
+    d.box("met2", x0, y - width // 2, x1, y + width // 2)
+
+
+def m3(d, x, y0, y1, width=WIRE3):
+    d.box("met3", x - width // 2, y0, x + width // 2, y1)
+
+
+# -----------------------------------------------------------------------------
+# MOS strip
+# -----------------------------------------------------------------------------
+
+
+class Strip:
+    """Pins of one diffusion strip: contacted columns, gate heads, outline."""
+
+    def __init__(self):
+        self.columns = []     # (net, x, y0, y1) of each contacted column's met1
+        self.heads = []       # (x0, x1, y) of each gate head's li centre line
+        self.gates = []       # (x0, x1) of each gate
+        self.outline = None
+
+
+def strip(d, x, y, kind, width, gates, nets, head="top", dummy=None):
+    """Diffusion strip at (x, y), gates along x, poly heads above or below.
+
+    gates are lengths; nets has one entry a diffusion region, None for an
+    uncontacted node of a series stack. A dummy net adds a shorted gate at
+    each end, headed on the other side and tied to that net in li.
+    """
+    if dummy:
+        gates = [gates[0]] + list(gates) + [gates[-1]]
+        nets = [dummy] + list(nets) + [dummy]
+        headed = [False] + [True] * (len(gates) - 2) + [False]
+    else:
+        headed = [True] * len(gates)
+
+    result = Strip()
+    top = y + width
+    cursor = x
+    regions = []
+    for index, net in enumerate(nets):
+        length = SD_CONTACT if net is not None else SD_BARE
+        regions.append((net, cursor, cursor + length))
+        cursor += length
+        if index < len(gates):
+            result.gates.append((cursor, cursor + gates[index]))
+            cursor += gates[index]
+    d.box("diff", x, y, cursor, top)
+    implant = "nsdm" if kind == "n" else "psdm"
+    d.box(implant, x - IMPLANT, y - IMPLANT, cursor + IMPLANT, top + IMPLANT)
+    if kind == "plvt":
+        d.box("lvtn", x - LVT, y - LVT, cursor + LVT, top + LVT)
+
+    # source and drain columns
+    for net, x0, x1 in regions:
+        if net is None:
+            continue
+        xc = (x0 + x1) // 2
+        licons = d.cuts("licon", CUT_LICON, PITCH_LICON, xc - 85, y + 40, xc + 85, top - 40)
+        low = min(c[1] for c in licons)
+        high = max(c[3] for c in licons)
+        d.box("li", xc - 85, low - 80, xc + 85, high + 80)
+        mcons = d.cuts("mcon", CUT_MCON, PITCH_MCON, xc - 85, low, xc + 85, high)
+        m_low = min(c[1] for c in mcons) - 60
+        m_high = max(c[3] for c in mcons) + 60
+        d.box("met1", xc - WIRE // 2, m_low, xc + WIRE // 2, m_high)
+        result.columns.append((net, xc, m_low, m_high))
+
+    # gates and heads
+    up = head == "top"
+    head_y0 = top + GATE_EXT if up else y - GATE_EXT - HEAD
+    head_y1 = head_y0 + HEAD
+    pad_y0 = y - GATE_EXT - HEAD if up else top + GATE_EXT
+    pad_y1 = pad_y0 + HEAD
+    for (g0, g1), is_headed in zip(result.gates, headed):
+        if is_headed == up:
+            d.box("poly", g0, y - GATE_EXT, g1, head_y1 if up else pad_y1)
+        else:
+            d.box("poly", g0, pad_y0 if up else head_y0, g1, top + GATE_EXT)
+    # the bar runs over the end regions too, clear of the dummy gates
+    bar0 = result.gates[0][1] + 210 if dummy else x
+    bar1 = result.gates[-1][0] - 210 if dummy else cursor
+    d.box("poly", bar0, head_y0, bar1, head_y1)
+    _head_contacts(d, bar0, bar1, head_y0, head_y1)
+    result.heads.append((bar0, bar1, (head_y0 + head_y1) // 2))
+
+    # dummy ends, headed on the far side and tied to their outer columns
+    if dummy:
+        for (g0, g1), pair in ((result.gates[0], (0, 1)), (result.gates[-1], (-1, -2))):
+            xc = (g0 + g1) // 2
+            p0, p1 = min(g0, xc - HEAD // 2), max(g1, xc + HEAD // 2)
+            d.box("poly", p0, pad_y0, p1, pad_y1)
+            _head_contacts(d, p0, p1, pad_y0, pad_y1)
+            xs = [result.columns[i][1] for i in pair]
+            d.box("li", min(xs) - 85, pad_y0 + 80, max(xs) + 85, pad_y1 - 80)
+            for cx in xs:
+                if up:
+                    d.box("li", cx - 85, pad_y0 + 80, cx + 85, y + 120)
+                else:
+                    d.box("li", cx - 85, top - 120, cx + 85, pad_y1 - 80)
+
+    low = min(head_y0, pad_y0) if (dummy or not up) else y - GATE_EXT
+    high = max(head_y1, pad_y1) if (dummy or up) else top + GATE_EXT
+    result.outline = (x, low, cursor, high)
+    return result
+
+
+def _head_contacts(d, x0, x1, y0, y1):
+    licons = d.cuts("licon", CUT_LICON, PITCH_LICON, x0 + 50, y0 + 80, x1 - 50, y1 - 80)
+    lx0 = min(c[0] for c in licons)
+    lx1 = max(c[2] for c in licons)
+    d.box("li", lx0 - 80, y0 + 80, lx1 + 80, y1 - 80)
+    d.box("npc", lx0 - 100, y0 - 20, lx1 + 100, y1 + 20)
+
+
+def gate_pin(d, strip_pins, x, index=0):
+    """Brings a gate head up to met1 at x."""
+    x0, x1, y = strip_pins.heads[index]
+    mcon_pad(d, x, y)
+    return (x, y)
+
+
+# -----------------------------------------------------------------------------
+# Taps
+# -----------------------------------------------------------------------------
+
+
+def tap(d, kind, x0, y0, x1, y1, metal=True):
+    """Tap rectangle with licons, li and met1 along its long side."""
+    d.box("tap", x0, y0, x1, y1)
+    implant = "psdm" if kind == "p" else "nsdm"
+    d.box(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    licons = d.cuts("licon", CUT_LICON, PITCH_LICON, x0 + 120, y0 + 120, x1 - 120, y1 - 120)
+    lx0 = min(c[0] for c in licons)
+    lx1 = max(c[2] for c in licons)
+    ly0 = min(c[1] for c in licons)
+    ly1 = max(c[3] for c in licons)
+    if x1 - x0 >= y1 - y0:
+        d.box("li", lx0 - 80, ly0, lx1 + 80, ly1)
+    else:
+        d.box("li", lx0, ly0 - 80, lx1, ly1 + 80)
+    if metal:
+        mcons = d.cuts("mcon", CUT_MCON, PITCH_MCON, lx0, ly0, lx1, ly1)
+        mx0 = min(c[0] for c in mcons)
+        mx1 = max(c[2] for c in mcons)
+        my0 = min(c[1] for c in mcons)
+        my1 = max(c[3] for c in mcons)
+        d.box("met1", mx0 - 60, my0 - 60, mx1 + 60, my1 + 60)
+
+
+def ring(d, kind, x0, y0, x1, y1, side=410, bottom=True):
+    """Tap ring whose outer edge is the given box, open in met1 on top.
+
+    Without its bottom side the ring stands on a rail drawn elsewhere.
+    """
+    if bottom:
+        tap(d, kind, x0, y0, x1, y0 + side)
+    tap(d, kind, x0, y1 - side, x1, y1, metal=False)
+    tap(d, kind, x0, y0 + side, x0 + side, y1 - side)
+    tap(d, kind, x1 - side, y0 + side, x1, y1 - side)
+    for left in (x0, x1 - side):
+        d.box("li", left + 120, y0 + 120, left + side - 120, y1 - 120)
+        d.box("met1", left + 60, y0 + 60, left + side - 60, y1 - 60)
+
+
+# -----------------------------------------------------------------------------
+# Charge amplifier
+# -----------------------------------------------------------------------------
+
+
+def column(pins, net, index=0):
+    """The index-th contacted column on a net, as (x, y0, y1)."""
+    found = [(x, y0, y1) for n, x, y0, y1 in pins.columns if n == net]
+    return found[index]
+
+
+def rise(d, pin, y):
+    """Column or gate pad up or down to a met2 track at y, with its via."""
+    x, y0, y1 = pin
+    m1(d, x, min(y0, y - 160), max(y1, y + 160))
+    via1(d, x, y)
+    return x
+
+
+def track(d, y, xs, extra=()):
+    m2(d, y, min(list(xs) + list(extra)) - 160, max(list(xs) + list(extra)) + 160)
+
+
+def draw_csa(d, labels=True):
+    # tracks of the channel between the NMOS and PMOS rows
+    cascode, inp, bias_cascode, aout, bias_load, gate_load, vdda = (
+        7200 + 500 * i for i in range(7))
+
+    # input device, eight fingers with dummies, in its guard ring
+    xinput = strip(d, 810, 1320, "n", 4035, [500] * 8,
+                   ["VSSA", "cascode"] * 4 + ["VSSA"], dummy="VSSA")
+    ring(d, "p", 0, 0, 10580, 6675, bottom=False)
+
+    # cascode
+    xcascode = strip(d, 11500, 2220, "n", 3135, [500] * 4,
+                     ["cascode", "AOUT", "cascode", "AOUT", "cascode"])
+
+    # load gate filter, four 0.5/20 units folded in a serpentine
+    filters = [strip(d, 16900, 5300, "n", 500, [20000], ["bias_load", "filter1"]),
+               strip(d, 16900, 3800, "n", 500, [20000], ["filter2", "filter1"]),
+               strip(d, 16900, 2300, "n", 500, [20000], ["filter2", "filter3"]),
+               strip(d, 16200, 800, "n", 500, [20000], ["gate_load", "filter3"])]
+
+    # cascode replica over its triode device
+    replica = strip(d, 38500, 1000, "n", 420, [500, 10000],
+                    ["bias_cascode", None, "VSSA"])
+
+    # pin diode and its 1:1 mirror, sharing the source
+    mirror = strip(d, 39500, 3295, "n", 2060, [2000, 2000],
+                   ["IBCSA", "VSSA", "bias_load"])
+
+    # substrate rail
+    tap(d, "p", 0, 0, 50500, 410)
+
+    # load, ten units with dummies, its bias diode and the cascode bias stack
+    xload = strip(d, 500, 11300, "p", 1740, [2000] * 10,
+                  ["VDDA", "AOUT"] * 5 + ["VDDA"], head="bottom", dummy="VDDA")
+    xbias = strip(d, 30180, 11300, "p", 1740, [2000], ["VDDA", "bias_load"], head="bottom")
+    casbias = strip(d, 33900, 11300, "p", 1740, [2000] * 3,
+                    ["VDDA", None, None, "bias_cascode"], head="bottom")
+
+    # gate hold capacitor above the supply rail
+    xhold = strip(d, 20000, 14900, "p", 5000, [10000, 10000], ["VDDA"] * 3)
+
+    # supply rail and well
+    tap(d, "n", 300, 13900, 41300, 14310)
+    d.box("nwell", 120, 11120, 41480, 14490)
+    d.box("nwell", 19820, 14490, 41260, 20080)
+
+    # VSSA down to the rail
+    for pins in (xinput, replica, mirror):
+        for net, x, y0, y1 in pins.columns:
+            if net == "VSSA":
+                m1(d, x, 60, y1)
+
+    # VDDA up to the rail
+    for pins in (xload, xbias, casbias):
+        for net, x, y0, y1 in pins.columns:
+            if net == "VDDA":
+                m1(d, x, y0, 14250)
+    for net, x, y0, y1 in xhold.columns:
+        m1(d, x, 13960, y1)
+
+    # cascode node
+    xs = [rise(d, pin[1:], cascode) for pin in xinput.columns if pin[0] == "cascode"]
+    xs += [rise(d, pin[1:], cascode) for pin in xcascode.columns if pin[0] == "cascode"]
+    track(d, cascode, xs)
+
+    # input gate
+    pads = [gate_pin(d, xinput, x) for x in (3570, 7010)]
+    xs = [rise(d, (x, y, y), inp) for x, y in pads]
+    track(d, inp, xs)
+    if labels:
+        d.label("met2", "IN", xs[0] - 130, inp - 130, xs[0] + 130, inp + 130)
+
+    # pin diode
+    x, y = gate_pin(d, mirror, 42040)
+    xs = [rise(d, (x, y, y), inp), rise(d, column(mirror, "IBCSA"), inp)]
+    track(d, inp, xs)
+    if labels:
+        d.label("met2", "IBCSA", xs[1] - 130, inp - 130, xs[1] + 130, inp + 130)
+
+    # cascode bias
+    xs = [rise(d, (x, y, y), bias_cascode) for x, y in (gate_pin(d, xcascode, 12970),
+                                                       gate_pin(d, replica, 39110))]
+    xs.append(rise(d, column(replica, "bias_cascode"), bias_cascode))
+    xs.append(rise(d, column(casbias, "bias_cascode"), bias_cascode))
+    track(d, bias_cascode, xs)
+
+    # output
+    xs = [rise(d, pin[1:], aout) for pin in xcascode.columns if pin[0] == "AOUT"]
+    xs += [rise(d, pin[1:], aout) for pin in xload.columns if pin[0] == "AOUT"]
+    track(d, aout, xs)
+    if labels:
+        d.label("met2", "AOUT", xs[0] - 130, aout - 130, xs[0] + 130, aout + 130)
+
+    # load bias
+    x, y = gate_pin(d, xbias, 30360)
+    xs = [rise(d, (x, y, y), bias_load),
+          rise(d, column(xbias, "bias_load"), bias_load),
+          rise(d, column(filters[0], "bias_load"), bias_load),
+          rise(d, column(mirror, "bias_load"), bias_load)]
+    track(d, bias_load, xs)
+
+    # filter chain
+    links = [(filters[0], filters[1], "filter1"), (filters[1], filters[2], "filter2"),
+             (filters[2], filters[3], "filter3")]
+    for upper, lower, net in links:
+        top = column(upper, net)
+        bottom = column(lower, net)
+        m1(d, top[0], bottom[1], top[2])
+        if bottom[0] != top[0]:
+            d.box("met1", bottom[0] - WIRE // 2, bottom[1], top[0] + WIRE // 2, bottom[2])
+
+    # load gate
+    xs = [rise(d, (x, y, y), gate_load) for x, y in
+          (gate_pin(d, xload, x) for x in (3040, 7760, 21920, 26640))]
+    x, y = gate_pin(d, casbias, 34080)
+    xs.append(rise(d, (x, y, y), gate_load))
+    xs.append(rise(d, column(filters[3], "gate_load"), gate_load))
+    x, y = gate_pin(d, xhold, 40600)
+    d.box("met1", 40600 - WIRE // 2, y - 160, 41800 + WIRE // 2, y + 160)
+    xs.append(rise(d, (41800, y, y), gate_load))
+    track(d, gate_load, xs)
+
+    # filter gates to VDDA
+    pads = [gate_pin(d, pins, 27900) for pins in filters]
+    m1(d, 27900, pads[-1][1] - 160, vdda)
+    xs = [rise(d, (27900, vdda, vdda), vdda), rise(d, (29680, vdda, 14250), vdda)]
+    track(d, vdda, xs)
+
+    if labels:
+        d.label("met1", "VSSA", 1000, 80, 2000, 330)
+        d.label("met1", "VDDA", 1000, 13980, 2000, 14230)
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+
+def write(drawing, path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(drawing.cell())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds", type=pathlib.Path)
+    args = parser.parse_args()
+
+    amplifier = Drawing("csa")
+    draw_csa(amplifier)
+    write(amplifier, args.out / "csa.gds")
+
+
+if __name__ == "__main__":
+    main()
