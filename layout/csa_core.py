@@ -56,6 +56,7 @@ WIRE3       = 400     # met3 and met4 routing width
 IMPLANT     = 125     # nsdm and psdm past diffusion and tap
 WELL        = 180     # nwell past pdiff and ntap
 LVT         = 180     # lvtn past the gate
+CLOSED      = {"lvtn": 190}
 
 # -----------------------------------------------------------------------------
 # Drawing
@@ -69,15 +70,18 @@ class Drawing:
         self.name = name
         self.shapes = {layer: [] for layer in LAYER}
         self.labels = []
+        self.origin = (0, 0)
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
-        self.shapes[layer].append((x0, y0, x1, y1))
+        ox, oy = self.origin
+        self.shapes[layer].append((x0 + ox, y0 + oy, x1 + ox, y1 + oy))
         return (x0, y0, x1, y1)
 
     def label(self, layer, net, x0, y0, x1, y1):
-        self.labels.append((layer, net, x0, y0, x1, y1))
+        ox, oy = self.origin
+        self.labels.append((layer, net, x0 + ox, y0 + oy, x1 + ox, y1 + oy))
 
     def cuts(self, layer, size, pitch, x0, y0, x1, y1):
         """Centred array of square cuts inside a box; at least one."""
@@ -101,6 +105,11 @@ class Drawing:
             polygons = [gdstk.rectangle((a / 1000, b / 1000), (c / 1000, d / 1000))
                         for a, b, c, d in boxes]
             merged = gdstk.boolean(polygons, [], "or", layer=number, datatype=datatype)
+            if layer in CLOSED:
+                # lvtn pieces closer than their spacing rule are joined
+                grown = gdstk.offset(merged, CLOSED[layer] / 1000, join="miter")
+                merged = gdstk.offset(grown, -CLOSED[layer] / 1000, join="miter",
+                                      layer=number, datatype=datatype)
             cell.add(*merged)
         for layer, net, x0, y0, x1, y1 in self.labels:
             number, datatype = PIN[layer]
@@ -137,13 +146,21 @@ def via1(d, x, y):
 def via2(d, x, y):
     d.box("via2", x - 100, y - 100, x + 100, y + 100)
     d.box("met2", x - 185, y - 140, x + 185, y + 140)
-    d.box("met3", x - 200, y - 200, x + 200, y + 200)
+    d.box("met3", x - 250, y - 250, x + 250, y + 250)
 
 
 def via3(d, x, y):
     d.box("via3", x - 100, y - 100, x + 100, y + 100)
-    d.box("met3", x - 200, y - 200, x + 200, y + 200)
-    d.box("met4", x - 200, y - 200, x + 200, y + 200)
+    d.box("met3", x - 250, y - 250, x + 250, y + 250)
+    d.box("met4", x - 250, y - 250, x + 250, y + 250)
+
+
+def stack(d, x, y, top="met3"):
+    """met1 pad up to met3 or met4 at one point."""
+    via1(d, x, y)
+    via2(d, x, y)
+    if top == "met4":
+        via3(d, x, y)
 
 
 def m1(d, x, y0, y1, width=WIRE):
@@ -220,25 +237,42 @@ def strip(d, x, y, kind, width, gates, nets, head="top", dummy=None):
         result.columns.append((net, xc, m_low, m_high))
 
     # gates and heads
-    up = head == "top"
-    head_y0 = top + GATE_EXT if up else y - GATE_EXT - HEAD
-    head_y1 = head_y0 + HEAD
-    pad_y0 = y - GATE_EXT - HEAD if up else top + GATE_EXT
-    pad_y1 = pad_y0 + HEAD
-    for (g0, g1), is_headed in zip(result.gates, headed):
-        if is_headed == up:
-            d.box("poly", g0, y - GATE_EXT, g1, head_y1 if up else pad_y1)
+    flip = {"top": "bottom", "bottom": "top"}
+    count = len(gates) - (2 if dummy else 0)
+    sides = [head] * count if isinstance(head, str) else list(head)
+    if dummy:
+        sides = [flip[head]] + sides + [flip[head]]
+    spans = {"top": (top + GATE_EXT, top + GATE_EXT + HEAD),
+             "bottom": (y - GATE_EXT - HEAD, y - GATE_EXT)}
+    for (g0, g1), side in zip(result.gates, sides):
+        if side == "top":
+            d.box("poly", g0, y - GATE_EXT, g1, spans["top"][1])
         else:
-            d.box("poly", g0, pad_y0 if up else head_y0, g1, top + GATE_EXT)
-    # the bar runs over the end regions too, clear of the dummy gates
-    bar0 = result.gates[0][1] + 210 if dummy else x
-    bar1 = result.gates[-1][0] - 210 if dummy else cursor
-    d.box("poly", bar0, head_y0, bar1, head_y1)
-    _head_contacts(d, bar0, bar1, head_y0, head_y1)
-    result.heads.append((bar0, bar1, (head_y0 + head_y1) // 2))
+            d.box("poly", g0, spans["bottom"][0], g1, top + GATE_EXT)
+
+    real = list(range(1, len(gates) - 1)) if dummy else list(range(len(gates)))
+    groups = []
+    for index in real:
+        if groups and sides[groups[-1][-1]] == sides[index]:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    for group in groups:
+        h0, h1 = spans[sides[group[0]]]
+        if len(groups) > 1:
+            bar0, bar1 = result.gates[group[0]][0], result.gates[group[-1]][1]
+        elif dummy:
+            # the bar runs over the end regions too, clear of the dummy gates
+            bar0, bar1 = result.gates[0][1] + 210, result.gates[-1][0] - 210
+        else:
+            bar0, bar1 = x, cursor
+        d.box("poly", bar0, h0, bar1, h1)
+        _head_contacts(d, bar0, bar1, h0, h1)
+        result.heads.append((bar0, bar1, (h0 + h1) // 2))
 
     # dummy ends, headed on the far side and tied to their outer columns
     if dummy:
+        pad_y0, pad_y1 = spans[flip[head]]
         for (g0, g1), pair in ((result.gates[0], (0, 1)), (result.gates[-1], (-1, -2))):
             xc = (g0 + g1) // 2
             p0, p1 = min(g0, xc - HEAD // 2), max(g1, xc + HEAD // 2)
@@ -247,13 +281,14 @@ def strip(d, x, y, kind, width, gates, nets, head="top", dummy=None):
             xs = [result.columns[i][1] for i in pair]
             d.box("li", min(xs) - 85, pad_y0 + 80, max(xs) + 85, pad_y1 - 80)
             for cx in xs:
-                if up:
+                if head == "top":
                     d.box("li", cx - 85, pad_y0 + 80, cx + 85, y + 120)
                 else:
                     d.box("li", cx - 85, top - 120, cx + 85, pad_y1 - 80)
 
-    low = min(head_y0, pad_y0) if (dummy or not up) else y - GATE_EXT
-    high = max(head_y1, pad_y1) if (dummy or up) else top + GATE_EXT
+    used = set(sides)
+    low = spans["bottom"][0] if "bottom" in used else y - GATE_EXT
+    high = spans["top"][1] if "top" in used else top + GATE_EXT
     result.outline = (x, low, cursor, high)
     return result
 
@@ -279,7 +314,11 @@ def gate_pin(d, strip_pins, x, index=0):
 
 
 def tap(d, kind, x0, y0, x1, y1, metal=True):
-    """Tap rectangle with licons, li and met1 along its long side."""
+    """Tap rectangle with licons, li and met1 along its long side.
+
+    metal may also be a list of x spans, for a horizontal tap whose met1 must
+    leave room for wires crossing it.
+    """
     d.box("tap", x0, y0, x1, y1)
     implant = "psdm" if kind == "p" else "nsdm"
     d.box(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
@@ -292,8 +331,10 @@ def tap(d, kind, x0, y0, x1, y1, metal=True):
         d.box("li", lx0 - 80, ly0, lx1 + 80, ly1)
     else:
         d.box("li", lx0, ly0 - 80, lx1, ly1 + 80)
-    if metal:
-        mcons = d.cuts("mcon", CUT_MCON, PITCH_MCON, lx0, ly0, lx1, ly1)
+    if metal is True:
+        metal = [(lx0, lx1)]
+    for sx0, sx1 in metal or []:
+        mcons = d.cuts("mcon", CUT_MCON, PITCH_MCON, max(sx0, lx0), ly0, min(sx1, lx1), ly1)
         mx0 = min(c[0] for c in mcons)
         mx1 = max(c[2] for c in mcons)
         my0 = min(c[1] for c in mcons)
@@ -473,6 +514,171 @@ def draw_csa(d, labels=True):
 
 
 # -----------------------------------------------------------------------------
+# Krummenacher network
+# -----------------------------------------------------------------------------
+
+
+def drop(d, x, y_top, y_track):
+    """met3 from a stack down to a met2 track, with its via."""
+    m3(d, x, y_track - 200, y_top + 200)
+    via2(d, x, y_track)
+    return x
+
+
+def draw_krummenacher(d, labels=True):
+    ikrum, vkrum, vref, leak, common, shift = (22500 + 500 * i for i in range(6))
+    row = 26000
+
+    # diode and sink stacks, interleaved rows of 0.5/20 units
+    diode_nets = [["leak", "diode1"], ["diode2", "diode1"], ["diode2", "diode3"],
+                  ["diode4", "diode3"], ["diode4", "VSSA"]]
+    sink_nets = [["IN", "sink1"], ["sink2", "sink1"], ["sink2", "sink3"],
+                 ["sink4", "sink3"], ["sink4", "VSSA"]]
+    diodes, sinks = [], []
+    for k in range(5):
+        diodes.append(strip(d, 0, 14300 - 3000 * k, "n", 500, [20000], diode_nets[k]))
+        sinks.append(strip(d, 800, 12800 - 3000 * k, "n", 500, [20000], sink_nets[k]))
+    for chain, prefix in ((diodes, "diode"), (sinks, "sink")):
+        for k in range(4):
+            net = f"{prefix}{k + 1}"
+            upper, lower = column(chain[k], net), column(chain[k + 1], net)
+            m1(d, upper[0], lower[1], upper[2])
+        x, y0, y1 = column(chain[4], "VSSA")
+        m1(d, x, 60, y1)
+
+    # stack gates, tied to the first diode's drain
+    pads = [gate_pin(d, pins, 10500) for pins in diodes + sinks]
+    m1(d, 10500, min(y for _, y in pads) - 160, max(y for _, y in pads) + 160)
+    x, y0, y1 = column(diodes[0], "leak")
+    _, head_y = gate_pin(d, diodes[0], x)
+    m1(d, x, y0, head_y)
+    stack(d, x, head_y)
+    drop(d, x, head_y, leak)
+    leak_xs = [x]
+
+    # sink output up to the input node
+    x, y0, y1 = column(sinks[0], "IN")
+    stack(d, x, (y0 + y1) // 2)
+    m3(d, x, (y0 + y1) // 2 - 200, row + 2900)
+
+    # substrate rails
+    tap(d, "p", 0, 0, 64500, 410)
+    tap(d, "p", 0, 15800, 22630, 16210)
+    m1(d, 22500, 60, 16150)
+
+    # IKRUM pin diode, VKRUM mirror and VREF stack sink
+    stacksink = strip(d, 1400, 16800, "n", 500, [20000], ["VREF", "VSSA"])
+    pin = strip(d, 700, 18400, "n", 1000, [20000], ["IKRUM", "VSSA"])
+    mirror = strip(d, 0, 20500, "n", 1000, [20000], ["VKRUM", "VSSA"])
+    for pins in (stacksink, pin, mirror):
+        x, y0, y1 = column(pins, "VSSA")
+        m1(d, x, 16150, y1)
+    pads = [gate_pin(d, pins, 12000) for pins in (stacksink, pin, mirror)]
+    m1(d, 12000, pads[0][1] - 160, pads[-1][1])
+    ikrum_xs = [rise(d, (12000, pads[-1][1], pads[-1][1]), ikrum),
+                rise(d, column(pin, "IKRUM"), ikrum)]
+    vkrum_xs = [rise(d, column(mirror, "VKRUM"), vkrum)]
+    vref_xs = [rise(d, column(stacksink, "VREF"), vref)]
+
+    # CKRUM, two 20/20 units
+    ckrum = strip(d, 23200, 1000, "n", 20000, [20000, 20000], ["VSSA"] * 3)
+    tap(d, "p", 23000, 21800, 64500, 22210,
+        metal=[(23000, 34600), (35400, 54600), (55400, 64500)])
+    for _, x, y0, y1 in ckrum.columns:
+        m1(d, x, 60, 22150)
+    for x in (35000, 55000):
+        _, y = gate_pin(d, ckrum, x)
+        leak_xs.append(rise(d, (x, y, y), leak))
+
+    # Krummenacher pair between dummies, in the well of its common source
+    dummies = [strip(d, 1000, row, "plvt", 420, [4000], ["common", "common"]),
+               strip(d, 16160, row, "plvt", 420, [4000], ["common", "common"])]
+    pair = strip(d, 6400, row, "plvt", 420, [4000, 4000], ["IN", "common", "leak"],
+                 head=["bottom", "top"])
+    tap(d, "n", 600, row + 1400, 21280, row + 1810)
+    d.box("nwell", 420, row - 180, 21460, row + 1990)
+    for pins in dummies:
+        for _, x, y0, y1 in pins.columns:
+            m1(d, x, y0, row + 1500)
+        gate_pin(d, pins, pins.columns[0][1])
+    x, y0, y1 = column(pair, "common")
+    m1(d, x, y0, row + 1500)
+    common_xs = [rise(d, (x, y0, y1), common)]
+    leak_xs.append(rise(d, column(pair, "leak"), leak))
+    x, y = gate_pin(d, pair, 8760, 0)
+    vref_xs.append(rise(d, (x, y, y), vref))
+    x, y = gate_pin(d, pair, 13120, 1)
+    stack(d, x, y, "met4")
+    fb = (x, y)
+    x, y0, y1 = column(pair, "IN")
+    stack(d, x, (y0 + y1) // 2)
+    m3(d, x, (y0 + y1) // 2 - 200, row + 2900)
+    d.box("met3", 780, row + 2500, x + 200, row + 2900)
+
+    # tail and VKRUM diode, sharing VDDA
+    tail = strip(d, 23100, row, "plvt", 1000, [4000, 4000], ["common", "VDDA", "VKRUM"],
+                 head="bottom")
+    common_xs.append(rise(d, column(tail, "common"), common))
+    vkrum_xs.append(rise(d, column(tail, "VKRUM"), vkrum))
+    x, y = gate_pin(d, tail, column(tail, "VDDA")[0])
+    vkrum_xs.append(rise(d, (x, y, y), vkrum))
+
+    # VREF level shift, two 0.42/20 units folded
+    shift_upper = strip(d, 33100, row + 1500, "plvt", 420, [20000], ["VDDA", "shift1"],
+                        head="bottom")
+    shift_lower = strip(d, 33100, row, "plvt", 420, [20000], ["shift", "shift1"],
+                        head="bottom")
+    upper, lower = column(shift_upper, "shift1"), column(shift_lower, "shift1")
+    m1(d, upper[0], lower[1], upper[2])
+    pads = [gate_pin(d, pins, 43000) for pins in (shift_upper, shift_lower)]
+    vref_xs.append(rise(d, (43000, pads[0][1], pads[0][1]), vref))
+    shift_xs = [rise(d, column(shift_lower, "shift"), shift)]
+
+    # VREF diode in the well of its own source
+    level = strip(d, 55900, row, "plvt", 420, [4000], ["VREF", "shift"], head="bottom")
+    x, y0, y1 = column(level, "VREF")
+    gate_pin(d, level, x)
+    vref_xs.append(rise(d, (x, y0 - 400, y1), vref))
+    x, y0, y1 = column(level, "shift")
+    m1(d, x, y0, row + 1500)
+    shift_xs.append(rise(d, (x, y0, y1), shift))
+    tap(d, "n", 55700, row + 1400, 60900, row + 1810)
+    d.box("nwell", 55520, row - 180, 61080, row + 1990)
+
+    # supply rail and the bias hold capacitors above it
+    tap(d, "n", 23000, row + 2400, 54000, row + 2810)
+    for pins in (tail, shift_upper):
+        x, y0, y1 = column(pins, "VDDA")
+        m1(d, x, y0, row + 2750)
+    holds = [strip(d, 23100, row + 3400, "plvt", 14000, [14000], ["VDDA", "VDDA"]),
+             strip(d, 38820, row + 3400, "plvt", 14000, [14000], ["VDDA", "VDDA"])]
+    for pins in holds:
+        for _, x, y0, y1 in pins.columns:
+            m1(d, x, row + 2460, y1)
+    for pins, x, net_xs, y_track in ((holds[0], 30000, vkrum_xs, vkrum),
+                                     (holds[1], 46000, vref_xs, vref)):
+        _, y = gate_pin(d, pins, x)
+        stack(d, x, y)
+        net_xs.append(drop(d, x, y, y_track))
+    d.box("nwell", 22820, row - 180, 54180, row + 17580)
+
+    # channel
+    for y, xs in ((ikrum, ikrum_xs), (vkrum, vkrum_xs), (vref, vref_xs), (leak, leak_xs),
+                  (common, common_xs), (shift, shift_xs)):
+        track(d, y, xs)
+
+    if labels:
+        d.label("met2", "IKRUM", ikrum_xs[1] - 130, ikrum - 130, ikrum_xs[1] + 130, ikrum + 130)
+        d.label("met2", "VKRUM", vkrum_xs[0] - 130, vkrum - 130, vkrum_xs[0] + 130, vkrum + 130)
+        d.label("met2", "VREF", vref_xs[0] - 130, vref - 130, vref_xs[0] + 130, vref + 130)
+        d.label("met3", "IN", 3000, row + 2500, 3400, row + 2900)
+        d.label("met4", "FB", fb[0] - 200, fb[1] - 200, fb[0] + 200, fb[1] + 200)
+        d.label("met1", "VSSA", 1000, 80, 2000, 330)
+        d.label("met1", "VDDA", 24000, row + 2480, 25000, row + 2730)
+    return fb
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -492,6 +698,10 @@ def main():
     amplifier = Drawing("csa")
     draw_csa(amplifier)
     write(amplifier, args.out / "csa.gds")
+
+    feedback = Drawing("krummenacher")
+    draw_krummenacher(feedback)
+    write(feedback, args.out / "krummenacher.gds")
 
 
 if __name__ == "__main__":
