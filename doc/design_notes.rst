@@ -160,3 +160,40 @@ The failures below were met on the block benches ``discriminator`` and
    * - The first noise run saved no noise vectors.
      - A ``save`` for the gain transient also limited the noise analysis.
      - The saves are cleared before ``noise``.
+
+5. Layout of the core
+=====================
+
+The failures below were met while the core was drawn by ``make layout``.
+They were shown by ``signoff run`` with ``--only drc,lvs`` and by
+``signoff extract`` on scratch configurations of the amplifier, the
+Krummenacher network and the core, and by ``signoff sim`` of the ``enc``
+bench with the extracted core in place of its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic's latch-up rule LU.2 failed in the middle of CKRUM.
+     - The two 20/20 units had a p-tap only on their source side, more
+       than 15 um away.
+     - A p-tap row above the gate heads, its met1 split where the leak
+       pins cross it.
+   * - The first CF array extracted 2.55 fF between FB and IN beyond its six
+       units, which would lower the gain by 8%.
+     - All units stood on one met3 plate with top plates as large as CAPM,
+       and Magic counts every met4 edge over met3 as FB to IN.
+     - One plate per unit, 1.25 um apart, with 0.5 um top contacts and
+       0.3 um straps across the gaps. The extracted FB to IN wiring is
+       1.46 fF.
+   * - The gain on the extracted core is 21.8 uV/e- at tt and 17.9 uV/e- at
+       ss_hot, against 22.5 and 18.2 on the schematic; ENC rises from 199
+       to 205 e- rms at tt and from 234 to 238 e- rms at ss_hot.
+     - 15.4 fF of wiring on IN, 7.8 fF of it to VSSA, with a 26 um met3
+       run from the input gate to the sink stack and seven separate plates,
+       and 1.46 fF of extra FB to IN.
+     - Not fixed in this cut. A shorter IN run needs the input device and
+       the Krummenacher pair side by side.

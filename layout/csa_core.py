@@ -42,9 +42,6 @@ LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 CUT_LICON   = 170
 CUT_MCON    = 170
-CUT_VIA1    = 150
-CUT_VIA2    = 200
-CUT_VIA3    = 200
 PITCH_LICON = 340
 PITCH_MCON  = 360
 SD_CONTACT  = 360     # contacted source or drain between gates
@@ -54,7 +51,6 @@ HEAD        = 330     # poly head holding one row of licons
 WIRE        = 260     # met1 and met2 routing width, holds a via1 pad
 WIRE3       = 400     # met3 and met4 routing width
 IMPLANT     = 125     # nsdm and psdm past diffusion and tap
-WELL        = 180     # nwell past pdiff and ntap
 LVT         = 180     # lvtn past the gate
 CLOSED      = {"lvtn": 190}
 
@@ -181,13 +177,12 @@ def m3(d, x, y0, y1, width=WIRE3):
 
 
 class Strip:
-    """Pins of one diffusion strip: contacted columns, gate heads, outline."""
+    """Pins of one diffusion strip: contacted columns and gate heads."""
 
     def __init__(self):
         self.columns = []     # (net, x, y0, y1) of each contacted column's met1
         self.heads = []       # (x0, x1, y) of each gate head's li centre line
         self.gates = []       # (x0, x1) of each gate
-        self.outline = None
 
 
 def strip(d, x, y, kind, width, gates, nets, head="top", dummy=None):
@@ -200,9 +195,6 @@ def strip(d, x, y, kind, width, gates, nets, head="top", dummy=None):
     if dummy:
         gates = [gates[0]] + list(gates) + [gates[-1]]
         nets = [dummy] + list(nets) + [dummy]
-        headed = [False] + [True] * (len(gates) - 2) + [False]
-    else:
-        headed = [True] * len(gates)
 
     result = Strip()
     top = y + width
@@ -286,10 +278,6 @@ def strip(d, x, y, kind, width, gates, nets, head="top", dummy=None):
                 else:
                     d.box("li", cx - 85, top - 120, cx + 85, pad_y1 - 80)
 
-    used = set(sides)
-    low = spans["bottom"][0] if "bottom" in used else y - GATE_EXT
-    high = spans["top"][1] if "top" in used else top + GATE_EXT
-    result.outline = (x, low, cursor, high)
     return result
 
 
@@ -303,7 +291,7 @@ def _head_contacts(d, x0, x1, y0, y1):
 
 def gate_pin(d, strip_pins, x, index=0):
     """Brings a gate head up to met1 at x."""
-    x0, x1, y = strip_pins.heads[index]
+    _, _, y = strip_pins.heads[index]
     mcon_pad(d, x, y)
     return (x, y)
 
@@ -376,11 +364,11 @@ def rise(d, pin, y):
     return x
 
 
-def track(d, y, xs, extra=()):
-    m2(d, y, min(list(xs) + list(extra)) - 160, max(list(xs) + list(extra)) + 160)
+def track(d, y, xs):
+    m2(d, y, min(xs) - 160, max(xs) + 160)
 
 
-def draw_csa(d, labels=True):
+def draw_csa(d):
     # tracks of the channel between the NMOS and PMOS rows
     cascode, inp, bias_cascode, aout, bias_load, gate_load, vdda = (
         7200 + 500 * i for i in range(7))
@@ -395,6 +383,8 @@ def draw_csa(d, labels=True):
                      ["cascode", "AOUT", "cascode", "AOUT", "cascode"])
 
     # load gate filter, four 0.5/20 units folded in a serpentine
+    # The last unit sits 0.7 um to the left, so that its gate_load column can
+    # rise past the links of the units above it.
     filters = [strip(d, 16900, 5300, "n", 500, [20000], ["bias_load", "filter1"]),
                strip(d, 16900, 3800, "n", 500, [20000], ["filter2", "filter1"]),
                strip(d, 16900, 2300, "n", 500, [20000], ["filter2", "filter3"]),
@@ -449,15 +439,14 @@ def draw_csa(d, labels=True):
     pads = [gate_pin(d, xinput, x) for x in (3570, 7010)]
     xs = [rise(d, (x, y, y), inp) for x, y in pads]
     track(d, inp, xs)
-    if labels:
-        d.label("met2", "IN", xs[0] - 130, inp - 130, xs[0] + 130, inp + 130)
+    d.label("met2", "IN", xs[0] - 130, inp - 130, xs[0] + 130, inp + 130)
+    input_end = (xs[0], inp)
 
     # pin diode
     x, y = gate_pin(d, mirror, 42040)
     xs = [rise(d, (x, y, y), inp), rise(d, column(mirror, "IBCSA"), inp)]
     track(d, inp, xs)
-    if labels:
-        d.label("met2", "IBCSA", xs[1] - 130, inp - 130, xs[1] + 130, inp + 130)
+    d.label("met2", "IBCSA", xs[1] - 130, inp - 130, xs[1] + 130, inp + 130)
 
     # cascode bias
     xs = [rise(d, (x, y, y), bias_cascode) for x, y in (gate_pin(d, xcascode, 12970),
@@ -470,8 +459,7 @@ def draw_csa(d, labels=True):
     xs = [rise(d, pin[1:], aout) for pin in xcascode.columns if pin[0] == "AOUT"]
     xs += [rise(d, pin[1:], aout) for pin in xload.columns if pin[0] == "AOUT"]
     track(d, aout, xs)
-    if labels:
-        d.label("met2", "AOUT", xs[0] - 130, aout - 130, xs[0] + 130, aout + 130)
+    d.label("met2", "AOUT", xs[0] - 130, aout - 130, xs[0] + 130, aout + 130)
 
     # load bias
     x, y = gate_pin(d, xbias, 30360)
@@ -508,9 +496,9 @@ def draw_csa(d, labels=True):
     xs = [rise(d, (27900, vdda, vdda), vdda), rise(d, (29680, vdda, 14250), vdda)]
     track(d, vdda, xs)
 
-    if labels:
-        d.label("met1", "VSSA", 1000, 80, 2000, 330)
-        d.label("met1", "VDDA", 1000, 13980, 2000, 14230)
+    d.label("met1", "VSSA", 1000, 80, 2000, 330)
+    d.label("met1", "VDDA", 1000, 13980, 2000, 14230)
+    return input_end
 
 
 # -----------------------------------------------------------------------------
@@ -525,11 +513,13 @@ def drop(d, x, y_top, y_track):
     return x
 
 
-def draw_krummenacher(d, labels=True):
+def draw_krummenacher(d):
     ikrum, vkrum, vref, leak, common, shift = (22500 + 500 * i for i in range(6))
     row = 26000
 
     # diode and sink stacks, interleaved rows of 0.5/20 units
+    # The sink rows are offset by 0.8 um, so that each stack's links between
+    # rows pass beside the other stack's columns.
     diode_nets = [["leak", "diode1"], ["diode2", "diode1"], ["diode2", "diode3"],
                   ["diode4", "diode3"], ["diode4", "VSSA"]]
     sink_nets = [["IN", "sink1"], ["sink2", "sink1"], ["sink2", "sink3"],
@@ -567,6 +557,8 @@ def draw_krummenacher(d, labels=True):
     m1(d, 22500, 60, 16150)
 
     # IKRUM pin diode, VKRUM mirror and VREF stack sink
+    # The rows are staggered by 0.7 um, so that each drain column rises past
+    # the rows above it.
     stacksink = strip(d, 1400, 16800, "n", 500, [20000], ["VREF", "VSSA"])
     pin = strip(d, 700, 18400, "n", 1000, [20000], ["IKRUM", "VSSA"])
     mirror = strip(d, 0, 20500, "n", 1000, [20000], ["VKRUM", "VSSA"])
@@ -591,6 +583,8 @@ def draw_krummenacher(d, labels=True):
         leak_xs.append(rise(d, (x, y, y), leak))
 
     # Krummenacher pair between dummies, in the well of its common source
+    # One 0.42/4 unit a side can't be split, so the pair is mirrored about
+    # its shared source rather than cross-coupled.
     dummies = [strip(d, 1000, row, "plvt", 420, [4000], ["common", "common"]),
                strip(d, 16160, row, "plvt", 420, [4000], ["common", "common"])]
     pair = strip(d, 6400, row, "plvt", 420, [4000, 4000], ["IN", "common", "leak"],
@@ -638,7 +632,7 @@ def draw_krummenacher(d, labels=True):
     level = strip(d, 55900, row, "plvt", 420, [4000], ["VREF", "shift"], head="bottom")
     x, y0, y1 = column(level, "VREF")
     gate_pin(d, level, x)
-    vref_xs.append(rise(d, (x, y0 - 400, y1), vref))
+    vref_xs.append(rise(d, (x, y0, y1), vref))
     x, y0, y1 = column(level, "shift")
     m1(d, x, y0, row + 1500)
     shift_xs.append(rise(d, (x, y0, y1), shift))
@@ -667,15 +661,80 @@ def draw_krummenacher(d, labels=True):
                   (common, common_xs), (shift, shift_xs)):
         track(d, y, xs)
 
-    if labels:
-        d.label("met2", "IKRUM", ikrum_xs[1] - 130, ikrum - 130, ikrum_xs[1] + 130, ikrum + 130)
-        d.label("met2", "VKRUM", vkrum_xs[0] - 130, vkrum - 130, vkrum_xs[0] + 130, vkrum + 130)
-        d.label("met2", "VREF", vref_xs[0] - 130, vref - 130, vref_xs[0] + 130, vref + 130)
-        d.label("met3", "IN", 3000, row + 2500, 3400, row + 2900)
-        d.label("met4", "FB", fb[0] - 200, fb[1] - 200, fb[0] + 200, fb[1] + 200)
-        d.label("met1", "VSSA", 1000, 80, 2000, 330)
-        d.label("met1", "VDDA", 24000, row + 2480, 25000, row + 2730)
-    return fb
+    d.label("met2", "IKRUM", ikrum_xs[1] - 130, ikrum - 130, ikrum_xs[1] + 130, ikrum + 130)
+    d.label("met2", "VKRUM", vkrum_xs[0] - 130, vkrum - 130, vkrum_xs[0] + 130, vkrum + 130)
+    d.label("met2", "VREF", vref_xs[0] - 130, vref - 130, vref_xs[0] + 130, vref + 130)
+    d.label("met3", "IN", 3000, row + 2500, 3400, row + 2900)
+    d.label("met4", "FB", fb[0] - 200, fb[1] - 200, fb[0] + 200, fb[1] + 200)
+    d.label("met1", "VSSA", 1000, 80, 2000, 330)
+    d.label("met1", "VDDA", 24000, row + 2480, 25000, row + 2730)
+    return fb, row
+
+
+# -----------------------------------------------------------------------------
+# Core
+# -----------------------------------------------------------------------------
+
+MIM       = 1430      # cap_mim_m3_1 unit, 5 fF
+MIM_PITCH = 2960      # unit, plate margins and the bottom plate spacing
+FEEDBACK  = 20800     # Krummenacher network above the amplifier
+
+
+def mim(d, x, y):
+    """One unit on its own IN plate, contacted by a small met4 top plate."""
+    d.box("met3", x - 140, y - 140, x + MIM + 140, y + MIM + 140)
+    d.box("capm", x, y, x + MIM, y + MIM)
+    centre = MIM // 2
+    d.box("via3", x + centre - 100, y + centre - 100, x + centre + 100, y + centre + 100)
+    d.box("met4", x + centre - 250, y + centre - 250, x + centre + 250, y + centre + 250)
+
+
+def draw_capacitors(d, fb, row):
+    """CF and CTEST next to the Krummenacher pair, on separate IN plates.
+
+    The plates stand apart and the top plates are small, because Magic
+    counts every met4 edge over met3 as extra CF.
+    """
+    x0, y0 = 920, row + 2640
+    cf = [(i, 0) for i in range(4)] + [(0, 1), (1, 1)]
+    for i, j in cf + [(2, 1)]:
+        mim(d, x0 + i * MIM_PITCH, y0 + j * MIM_PITCH)
+
+    # IN plates joined along their lower edges
+    for j, count in ((0, 4), (1, 3)):
+        y = y0 + j * MIM_PITCH - 140
+        d.box("met3", x0, y, x0 + (count - 1) * MIM_PITCH + MIM, y + 300)
+    d.box("met3", x0 - 140, y0, x0 + 160, y0 + MIM_PITCH)
+
+    # CF tops to FB, across the gaps between plates
+    centre = MIM // 2
+    d.box("met4", x0 + centre - 150, y0 + centre - 150, fb[0] + 150, y0 + centre + 150)
+    d.box("met4", x0 + centre - 150, y0 + MIM_PITCH + centre - 150,
+          x0 + MIM_PITCH + centre + 150, y0 + MIM_PITCH + centre + 150)
+    d.box("met4", x0 + centre - 150, y0 + centre, x0 + centre + 150, y0 + MIM_PITCH + centre)
+    d.box("met4", fb[0] - 250, fb[1] - 250, fb[0] + 250, y0 + centre + 150)
+
+    tp = (x0 + 2 * MIM_PITCH + centre, y0 + MIM_PITCH + centre)
+    d.label("met4", "TP", tp[0] - 200, tp[1] - 200, tp[0] + 200, tp[1] + 200)
+
+
+def draw_core(d):
+    input_x, input_y = draw_csa(d)
+    d.origin = (0, FEEDBACK)
+    fb, row = draw_krummenacher(d)
+    draw_capacitors(d, fb, row)
+    d.origin = (0, 0)
+
+    # IN from the input gate up to the sink stack and the plate
+    m2(d, input_y, 980 - 160, input_x)
+    via2(d, 980, input_y)
+    m3(d, 980, input_y - 250, FEEDBACK + 13300)
+
+    # supplies of the two halves, VSSA rail to rail and VDDA rail to rail
+    m1(d, 50300, 60, FEEDBACK + 350)
+    stack(d, 40000, 14105)
+    stack(d, 40000, FEEDBACK + row + 2605)
+    m3(d, 40000, 14105, FEEDBACK + row + 2605)
 
 
 # -----------------------------------------------------------------------------
@@ -691,7 +750,7 @@ def write(drawing, path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="GDS of the core and its two halves")
     parser.add_argument("--out", default="build/gds", type=pathlib.Path)
     args = parser.parse_args()
 
@@ -702,6 +761,10 @@ def main():
     feedback = Drawing("krummenacher")
     draw_krummenacher(feedback)
     write(feedback, args.out / "krummenacher.gds")
+
+    core = Drawing("csa_core")
+    draw_core(core)
+    write(core, args.out / "csa_core.gds")
 
 
 if __name__ == "__main__":
