@@ -10,7 +10,7 @@ CROSSING_BENCHES := csa_loop shaper_loop discriminator trim_dac
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables sizes study test pixel bench crossings check pending clean
+.PHONY: all tables sizes study layout test pixel bench crossings check pending clean
 
 all: tables sizes
 
@@ -28,6 +28,13 @@ sizes: tables
 
 study:
 	$(PYTHON) sizing/return_study.py build/return_study
+
+# -----------------------------------------------------------------------------
+# Layout of the core
+# -----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/csa_core.py --out build/gds
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
