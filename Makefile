@@ -60,8 +60,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test
-	signoff run $(CONFIG)
+check: test layout
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -4,6 +4,12 @@ Caepix charge amplifier loop gain
 * =============================================================================
 
 .include cells/csa_core.spice
+
+* the shaper's input is the core's real load; these definitions stand where
+* the sign-off configuration does not list the blocks
+.include cells/shaper.spice
+.include cells/trim_dac.spice
+.include cells/discriminator.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/pixel_fixture.spice
 

@@ -13,9 +13,4 @@ Xfeedback   IN  FB    IKRUM  VKRUM VREF  VDDA  VSSA    krummenacher
 XCF         FB  IN   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=6 m=6    $ 30 fF, six units of the shaper's cell
 XCTEST      TP  IN   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43    $ 5 fF, one unit
 
-* routing
-Cw_in       IN    VSSA  5f    $ estimated wire load
-Cw_aout     AOUT  VSSA  4f    $ estimated wire load
-Cw_fb       FB    VSSA  3f    $ estimated wire load
-
 .ends csa_core
