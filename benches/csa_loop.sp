@@ -58,6 +58,48 @@ let loop_mag = mag(loop)
 let loop_phase = cph(loop)*180/pi
 let hz = real(frequency)
 source benches/loop_margin.cir
+
+* The loop gain stays near unity from 20 to 100 MHz at ss_cold, so a small
+* change moves the crossing a long way. The margin is also taken at every
+* frequency where the gain lies within 6 dB of unity.
+let band_margin = 360
+let k = 0
+while k < points
+  if (loop_mag[k] >= 0.5) & (loop_mag[k] <= 2)
+    let here = 180 + loop_phase[k] - 360*ceil(loop_phase[k]/360)
+    if here < band_margin
+      let band_margin = here
+    end
+  end
+  let k = k + 1
+end
+if band_margin > 359
+  echo "csa_loop: no point within 6 dB of unity"
+  quit 1
+end
+echo "phase_margin_6db_deg = $&band_margin"
+
+* Below the crossing the phase passes 180 degrees while the gain is still
+* high. The least gain at such a passage is the drop that a large signal
+* would need to make the loop ring.
+let passages = 0
+let conditional = 1e6
+let k = 1
+while k < found
+  let turn_before = floor((loop_phase[k-1] - 180)/360)
+  let turn_after = floor((loop_phase[k] - 180)/360)
+  if turn_before ne turn_after
+    let passages = passages + 1
+    if 20*log10(loop_mag[k]) < conditional
+      let conditional = 20*log10(loop_mag[k])
+    end
+  end
+  let k = k + 1
+end
+echo "conditional_passages = $&passages"
+if passages > 0
+  echo "conditional_gain_db = $&conditional"
+end
 .endc
 
 .end

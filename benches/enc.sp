@@ -37,14 +37,20 @@ let gain_uv_e = volts_per_e * 1e6
 echo "gain_uv_e = $&gain_uv_e"
 set volts_per_e = "$&volts_per_e"
 
-* output noise over the shaper's band
+* output noise over the shaper's band, with one summary point so that the
+* integrated plot also holds every device's share
 delete all
 alter vtp acmag=1
-noise v(xpix.sh) vtp dec 20 100 1g
+noise v(xpix.sh) vtp dec 20 100 1g 1
 setplot noise2
 let enc_e = onoise_total / $volts_per_e
 echo "noise_uv = $&onoise_total"
 echo "enc_e = $&enc_e"
+
+* device shares for enc_post.py
+set filetype=ascii
+write noise_totals.raw
+echo "$volts_per_e" > gain.txt
 .endc
 
 .end

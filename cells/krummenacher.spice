@@ -5,38 +5,78 @@
 .subckt krummenacher IN FB IKRUM VKRUM VREF VDDA VSSA
 
 * pair and tail, wells on the common source
-XTAIL       common   VKRUM   VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=1    L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58          $ tail copy, IKRUM
-XREF        IN       VREF    common   common  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit
-XFB         leak     FB      common   common  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit
+XTAIL         common   VKRUM    VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail copy, IKRUM
+XREF          IN       VREF     common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit
+XFB           leak     FB       common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit
 
 * leakage path, held on CKRUM
-* The diode and the sink are five long units in series, so that their low gm
-* stretches the CKRUM time constant and shrinks the overshoot of the return.
-XDIODE1     leak     leak    diode1   VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ long unit, low gm
-XDIODE2     diode1   leak    diode2   VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ long unit, low gm
-XDIODE3     diode2   leak    diode3   VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ long unit, low gm
-XDIODE4     diode3   leak    diode4   VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ long unit, low gm
-XDIODE5     diode4   leak    VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ long unit, low gm
-XSINK1      IN       leak    sink1    VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
-XSINK2      sink1    leak    sink2    VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
-XSINK3      sink2    leak    sink3    VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
-XSINK4      sink3    leak    sink4    VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
-XSINK5      sink4    leak    VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ copy of the diode unit
-XCKRUM      VSSA     leak    VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=20   L=20  ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2  $ CKRUM, about 5.8 pF
+* The sink's noise reaches IN in full. Long units alone are quiet below 1 MHz,
+* but above it their channel capacitance shorts the nodes of the stack and the
+* top unit gives 2.4 times shot noise at 5 MHz. Ten short units on top keep
+* the low gm of the long ones and give 0.57 times shot noise over the band.
+XDIODESHORT1  leak     leak     diode1   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short unit, small node capacitance
+XDIODESHORT2  diode1   leak     diode2   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT3  diode2   leak     diode3   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT4  diode3   leak     diode4   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT5  diode4   leak     diode5   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT6  diode5   leak     diode6   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT7  diode6   leak     diode7   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT8  diode7   leak     diode8   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT9  diode8   leak     diode9   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODESHORT10 diode9   leak     diode10  VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODELONG1   diode10  leak     diode11  VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long unit, low gm for a slow leakage loop
+XDIODELONG2   diode11  leak     diode12  VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODELONG3   diode12  leak     diode13  VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODELONG4   diode13  leak     diode14  VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIODELONG5   diode14  leak     VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT1   IN       leak     sink1    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the diode stack
+XSINKSHORT2   sink1    leak     sink2    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT3   sink2    leak     sink3    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT4   sink3    leak     sink4    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT5   sink4    leak     sink5    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT6   sink5    leak     sink6    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT7   sink6    leak     sink7    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT8   sink7    leak     sink8    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT9   sink8    leak     sink9    VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKSHORT10  sink9    leak     sink10   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=1   ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKLONG1    sink10   leak     sink11   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the diode stack
+XSINKLONG2    sink11   leak     sink12   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKLONG3    sink12   leak     sink13   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKLONG4    sink13   leak     sink14   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSINKLONG5    sink14   leak     VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCKRUM1       VSSA     leak     VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=20    L=20  ad=5.8 as=5.8 pd=40.58 ps=40.58 $ CKRUM with XCKRUM2, 5.78 pF at ff_hot
+XCKRUM2       VSSA     leak     VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=20    L=20  ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail bias
-XPIN        IKRUM    IKRUM   VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pin diode, 60 nA, long for low noise
-XMIRROR     VKRUM    IKRUM   VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 1:1 copy
-XKRUM       VKRUM    VKRUM   VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=1    L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58          $ VKRUM diode
-XHOLDKRUM   VDDA     VKRUM   VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=14   L=14  ad=4.06 as=4.06 pd=28.58 ps=28.58        $ filters the bias noise off the tail
+* The pin diode and its copy are stacks of long units, which are quiet below
+* the VKRUM filter's corner, where their noise reaches the tail.
+XPIN1         IKRUM    IKRUM    pin1     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pin diode, 60 nA
+XPIN2         pin1     IKRUM    pin2     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPIN3         pin2     IKRUM    pin3     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPIN4         pin3     IKRUM    pin4     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPIN5         pin4     IKRUM    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRROR1      VKRUM    IKRUM    mirror1  VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy
+XMIRROR2      mirror1  IKRUM    mirror2  VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRROR3      mirror2  IKRUM    mirror3  VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRROR4      mirror3  IKRUM    mirror4  VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRROR5      mirror4  IKRUM    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKRUM         VKRUM    VKRUM    VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VKRUM diode
+XHOLDKRUM1    VKRUM    VDDA                       sky130_fd_pr__cap_mim_m3_1      W=13    L=13                          $ VKRUM hold with three more plates, 1.21 pF at ff
+XHOLDKRUM2    VKRUM    VDDA                       sky130_fd_pr__cap_mim_m3_1      W=13    L=13
+XHOLDKRUM3    VKRUM    VDDA                       sky130_fd_pr__cap_mim_m3_1      W=13    L=13
+XHOLDKRUM4    VKRUM    VDDA                       sky130_fd_pr__cap_mim_m3_1      W=13    L=13
 
 * reference level
 * The top pair of the stack drops a little more than the tail needs, and the
 * bottom unit repeats the pair's VSG at 30 nA, so VREF tracks the headroom.
-XSTACKSINK  VREF     IKRUM   VSSA     VSSA    sky130_fd_pr__nfet_01v8      W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58        $ 30 nA, half of the pin diode
-XSHIFT1     shift1   VREF    VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ drop near 0.3 V
-XSHIFT2     shift    VREF    shift1   VDDA    sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ drop near 0.3 V
-XLEVEL      VREF     VREF    shift    shift   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ Krummenacher unit at 30 nA
-XHOLDREF    VDDA     VREF    VDDA     VDDA    sky130_fd_pr__pfet_01v8_lvt  W=14   L=14  ad=4.06 as=4.06 pd=28.58 ps=28.58        $ filters the stack noise off VREF
+XSTACKSINK1   VREF     IKRUM    stack1   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 nA, half of the pin diode
+XSTACKSINK2   stack1   IKRUM    stack2   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKSINK3   stack2   IKRUM    stack3   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKSINK4   stack3   IKRUM    stack4   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKSINK5   stack4   IKRUM    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSHIFT1       shift1   VREF     VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
+XSHIFT2       shift    VREF     shift1   VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
+XLEVEL        VREF     VREF     shift    shift    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit at 30 nA
+XHOLDREF      VDDA     VREF     VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=14    L=14  ad=4.06 as=4.06 pd=28.58 ps=28.58 $ VREF hold, inverted, 1.33 pF at ff_hot
 
 .ends krummenacher

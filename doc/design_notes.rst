@@ -45,11 +45,43 @@ The failures below were met on the core before the pixel was joined.
      - Noise of the IKRUM mirror and the VREF stack reached IN through
        VKRUM and VREF.
      - Gate capacitors on VKRUM and VREF and 20 um long mirrors.
-   * - The leakage sink alone gives about 130 e- of ENC.
-     - Its 30 nA of drain current at a 32 ns shaping time. Longer stacks of
-       one to eight units all gave 127 to 137 e-.
-     - Not fixed. ENC is 137 to 191 e- rms over the corners, within its
-       limit, and 162 e- rms at tt, within the stretch goal.
+   * - With photons of their exact charge, ENC was 200 e- rms at tt and
+       234 e- rms at ss_hot (``enc``), and the leakage sink alone gave
+       129 e- at tt.
+     - The sink, five 0.5/20 um units in series, made 1.7 times the shot
+       noise of its 30 nA over the shaper's band. Above 1 MHz the channel
+       capacitance of the long units shorts the nodes of the stack, so the
+       top unit alone sets the noise, 2.4 times shot noise at 5 MHz. The
+       1/f noise (6 e-) and the diode's noise through CKRUM (2 e-) are
+       small.
+     - Ten 0.5/1 um units on top of the five long ones, in the sink and in
+       the diode. Over the band the stack gives 0.57 times shot noise at
+       the same gm (214 nS). The sink falls to 79 e- at tt.
+   * - The IKRUM pin diode, its copy and the VKRUM diode gave 34 e- at tt
+       and 47 e- at ss_hot through the tail (``enc``).
+     - Single 1/20 um units make 1.6 times shot noise, and the PMOS gate
+       capacitor on VKRUM sat near threshold (0.56 to 0.67 pF).
+     - Pin diode, copy and VREF stack sink are stacks of five long units,
+       and VKRUM is held by 1.2 to 1.6 pF of MIM to VDDA. Their share falls
+       to 13 e- at tt. The stacked copy also carries 60.3 nA where the
+       single unit carried 61.7 nA, so the return (``pixel``) is 166 ns at
+       tt and 120 ns at ff_cold, where 8000 e- draws 0.36 of IKRUM/2.
+   * - The cascode bias line gave 29 e- at tt (``enc``).
+     - Its noise moves the cascode node, whose capacitance couples it into
+       AOUT.
+     - The cascode gate is fed through five triode PMOS units (8 to
+       11 MOhm) with a 0.75 pF gate capacitor. ENC is 158.6 e- rms at tt
+       and 186.4 e- rms at ss_hot.
+   * - A 50 000 e- photon leaves SH 3.8 to 5.0% of the 8000 e- peak below
+       its baseline, and it takes 14.6 to 25.9 us to come back within 1%
+       (``overload``, ff_cold and ss_hot).
+     - The charge that the pair removes from IN passes XFB into CKRUM and
+       raises the sink's current by gm Q/CKRUM, which the leakage loop
+       returns with about 15 us. The same tail deepens the undershoot after
+       8000 e-.
+     - Not fixed in this cut. The return is monotonic with one baseline
+       crossing at every corner, and the project's row holds it to 30 us.
+       A larger CKRUM makes the tail shallower and longer, not shorter.
 
 2. Shaper
 =========
@@ -160,3 +192,83 @@ The failures below were met on the block benches ``discriminator`` and
    * - The first noise run saved no noise vectors.
      - A ``save`` for the gain transient also limited the noise analysis.
      - The saves are cleared before ``noise``.
+
+5. Filter capacitors
+====================
+
+The filter capacitors of the core are biased into inversion or made of MIM,
+so that they hold their value at every corner. The table gives the gate
+capacitance of each at the operating point of the whole pixel, in pF, from
+``signoff sim signoff/caepix.toml filter_caps --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`` on the schematic. The two
+first-cut devices at the bottom were read the same way from the first-cut
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 24 8 8 8 8 8
+
+   * - Device
+     - Node
+     - Kind
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - XCKRUM1, XCKRUM2
+     - leak
+     - nfet_01v8, two 20/20 um, to VSSA
+     - 5.85
+     - 5.93
+     - 5.84
+     - 5.88
+     - 5.78
+   * - XHOLDKRUM1 to 4
+     - VKRUM
+     - cap_mim_m3_1, four 13/13 um, to VDDA
+     - 1.38
+     - 1.56
+     - 1.56
+     - 1.21
+     - 1.21
+   * - XHOLDREF
+     - VREF
+     - pfet_01v8_lvt, 14/14 um, to VDDA
+     - 1.33
+     - 1.33
+     - 1.33
+     - 1.34
+     - 1.33
+   * - XHOLD (``csa``)
+     - gate_load
+     - pfet_01v8_lvt, 10/10 um, to VDDA
+     - 0.753
+     - 0.753
+     - 0.746
+     - 0.760
+     - 0.754
+   * - XCASHOLD (``csa``)
+     - cascode_gate
+     - nfet_01v8, 10/10 um, to VSSA
+     - 0.758
+     - 0.763
+     - 0.758
+     - 0.759
+     - 0.752
+   * - XHOLDKRUM, first cut
+     - VKRUM
+     - pfet_01v8_lvt, 14/14 um, to VDDA
+     - 0.619
+     - 0.560
+     - 0.655
+     - 0.573
+     - 0.668
+   * - XHOLD, first cut
+     - gate_load
+     - pfet_01v8, 10/10 um, to VDDA
+     - 0.686
+     - 0.700
+     - 0.675
+     - 0.698
+     - 0.672

@@ -32,6 +32,12 @@ DEVICES = [
     # load gate filter
     Device(CELL, "XFILTER*",  "nfet_01v8", length=20, width=0.5,
            reason="triode resistor, about 1.2 MOhm for four units, 0.5 wide since 0.42/20 gives NaN at ss"),
-    Device(CELL, "XHOLD",     "pfet_01v8", length=10, width=10,
-           reason="gate capacitor near 0.7 pF, filter pole near 150 kHz"),
+    Device(CELL, "XHOLD",     "pfet_01v8_lvt", length=10, width=10,
+           reason="gate capacitor, low threshold so that it is inverted at every corner"),
+
+    # cascode gate filter
+    Device(CELL, "XCASFILTER*", "pfet_01v8_lvt", length=20, width=0.42,
+           reason="five triode units in series, near 10 MOhm"),
+    Device(CELL, "XCASHOLD",  "nfet_01v8", length=10, width=10,
+           reason="gate capacitor to VSSA, inverted at every corner"),
 ]

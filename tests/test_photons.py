@@ -185,6 +185,15 @@ class ReadBack(unittest.TestCase):
                                  param_lines(deck), {"qinj": charge})
             self.assertCharges(measured, [charge])
 
+    def test_overload(self):
+        deck = (ROOT / "benches/overload.sp").read_text()
+        values = plain_params(deck)
+        self.assertEqual((values["qref"], values["qlarge"]), (8000, 50000))
+        times = [values["tref"], values["tlarge"]]
+        measured = read_back(photon_sources(deck), windows_after(times), times[-1] + 0.1e-6,
+                             param_lines(deck), {"ref_on": 1, "large_on": 1})
+        self.assertCharges(measured, [8000, 50000])
+
     def test_trim_search(self):
         source = [line for line in trim.deck_text("header", "netlist", "pdk").splitlines() if line.startswith("Iinj")]
         self.assertEqual(len(source), 1)
