@@ -5,8 +5,18 @@
 .subckt csa IN AOUT IBCSA VDDA VSSA
 
 * signal branch
-XINPUT    cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=32.29 L=0.5  ad=9.364 as=9.364 pd=65.16 ps=65.16  $ gm/ID 19 at 30 uA, series noise
-XCASCODE  AOUT         cascode_gate  cascode       VSSA  sky130_fd_pr__nfet_01v8  W=12.53 L=0.5  ad=3.634 as=3.634 pd=25.64 ps=25.64  $ density of its bias replica
+XINPUT1   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65  $ eight fingers, gm/ID 19 at 30 uA, series noise
+XINPUT2   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65
+XINPUT3   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65
+XINPUT4   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65
+XINPUT5   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65
+XINPUT6   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65
+XINPUT7   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65
+XINPUT8   cascode      IN            VSSA          VSSA  sky130_fd_pr__nfet_01v8  W=4.035 L=0.5  ad=1.17 as=1.17 pd=8.65 ps=8.65
+XCASCODE1 AOUT         cascode_gate  cascode       VSSA  sky130_fd_pr__nfet_01v8  W=3.135 L=0.5  ad=0.909 as=0.909 pd=6.85 ps=6.85  $ four fingers, density of its bias replica
+XCASCODE2 AOUT         cascode_gate  cascode       VSSA  sky130_fd_pr__nfet_01v8  W=3.135 L=0.5  ad=0.909 as=0.909 pd=6.85 ps=6.85
+XCASCODE3 AOUT         cascode_gate  cascode       VSSA  sky130_fd_pr__nfet_01v8  W=3.135 L=0.5  ad=0.909 as=0.909 pd=6.85 ps=6.85
+XCASCODE4 AOUT         cascode_gate  cascode       VSSA  sky130_fd_pr__nfet_01v8  W=3.135 L=0.5  ad=0.909 as=0.909 pd=6.85 ps=6.85
 XLOAD     AOUT         gate_load     VDDA          VDDA  sky130_fd_pr__pfet_01v8  W=1.74  L=2    ad=0.5046 as=0.5046 pd=4.06 ps=4.06 mult=10 m=10  $ ten bias units, gm/ID 6
 
 * load bias, 3 uA mirrored 1:10
@@ -23,7 +33,8 @@ XFILTER1  bias_load    VDDA          filter1       VSSA  sky130_fd_pr__nfet_01v8
 XFILTER2  filter1      VDDA          filter2       VSSA  sky130_fd_pr__nfet_01v8  W=0.5   L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 0.3 MOhm a unit
 XFILTER3  filter2      VDDA          filter3       VSSA  sky130_fd_pr__nfet_01v8  W=0.5   L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 0.3 MOhm a unit
 XFILTER4  filter3      VDDA          gate_load     VSSA  sky130_fd_pr__nfet_01v8  W=0.5   L=20   ad=0.145 as=0.145 pd=1.58 ps=1.58    $ about 0.3 MOhm a unit
-XHOLD     VDDA         gate_load     VDDA          VDDA  sky130_fd_pr__pfet_01v8_lvt  W=10    L=10   ad=2.9 as=2.9 pd=20.58 ps=20.58  $ inverted, 0.75 pF at ss_hot, pole near 180 kHz
+XHOLD1    VDDA         gate_load     VDDA          VDDA  sky130_fd_pr__pfet_01v8_lvt  W=5     L=10   ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two halves, inverted, 0.75 pF at ss_hot, pole near 180 kHz
+XHOLD2    VDDA         gate_load     VDDA          VDDA  sky130_fd_pr__pfet_01v8_lvt  W=5     L=10   ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode bias
 XCASBIAS1 casbias1     gate_load     VDDA          VDDA  sky130_fd_pr__pfet_01v8  W=1.74  L=2    ad=0.5046 as=0.5046 pd=4.06 ps=4.06  $ bias unit, three in series give 1 uA

@@ -6,8 +6,10 @@
 
 * pair and tail, wells on the common source
 XTAIL         common   VKRUM    VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail copy, IKRUM
-XREF          IN       VREF     common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit
-XFB           leak     FB       common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit
+XREF1         IN       VREF     common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit, two a side for a common centroid
+XREF2         IN       VREF     common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFB1          leak     FB       common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit, matched to XREF
+XFB2          leak     FB       common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * leakage path, held on CKRUM
 * The sink's noise reaches IN in full. Long units alone are quiet below 1 MHz,
@@ -76,7 +78,8 @@ XSTACKSINK4   stack3   IKRUM    stack4   VSSA     sky130_fd_pr__nfet_01v8     W=
 XSTACKSINK5   stack4   IKRUM    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSHIFT1       shift1   VREF     VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
 XSHIFT2       shift    VREF     shift1   VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
-XLEVEL        VREF     VREF     shift    shift    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit at 30 nA
+XLEVEL1       VREF     VREF     shift    shift    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two Krummenacher units at 15 nA each, as in the pair
+XLEVEL2       VREF     VREF     shift    shift    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHOLDREF      VDDA     VREF     VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=14    L=14  ad=4.06 as=4.06 pd=28.58 ps=28.58 $ VREF hold, inverted, 1.33 pF at ff_hot
 
 .ends krummenacher

@@ -8,10 +8,10 @@ CELL = "csa"
 
 DEVICES = [
     # signal branch
-    Device(CELL, "XINPUT",    "nfet_01v8", length=0.5, current=30e-6, gm_id=19,
-           reason="series noise: gm/ID 19 at 30 uA, Cgg near 80 fF against the 150 fF sensor"),
-    Device(CELL, "XCASCODE",  "nfet_01v8", length=0.5, current=30e-6, gm_id=15.6,
-           reason="near the density of its bias replica, pole far above the crossover"),
+    Device(CELL, "XINPUT*",   "nfet_01v8", length=0.5, current=30e-6 / 8, gm_id=19,
+           reason="eight fingers, series noise: gm/ID 19 at 30 uA, Cgg near 80 fF against the 150 fF sensor"),
+    Device(CELL, "XCASCODE*", "nfet_01v8", length=0.5, current=30e-6 / 4, gm_id=15.6,
+           reason="four fingers, near the density of its bias replica, pole far above the crossover"),
     Device(CELL, "XLOAD",     "pfet_01v8", length=2, width=1.74,
            reason="ten units of the bias diode (mult=10), 30 uA at gm/ID 6"),
 
@@ -32,7 +32,7 @@ DEVICES = [
     # load gate filter
     Device(CELL, "XFILTER*",  "nfet_01v8", length=20, width=0.5,
            reason="triode resistor, about 1.2 MOhm for four units, 0.5 wide since 0.42/20 gives NaN at ss"),
-    Device(CELL, "XHOLD",     "pfet_01v8_lvt", length=10, width=10,
+    Device(CELL, "XHOLD*",    "pfet_01v8_lvt", length=10, width=5,
            reason="gate capacitor, low threshold so that it is inverted at every corner"),
 
     # cascode gate filter

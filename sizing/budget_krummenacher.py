@@ -10,9 +10,9 @@ DEVICES = [
     # pair and tail
     Device(CELL, "XTAIL",         "pfet_01v8_lvt", length=4, width=1,
            reason="tail copy of the VKRUM diode, IKRUM"),
-    Device(CELL, "XREF",          "pfet_01v8_lvt", length=4, width=0.42,
-           reason="Krummenacher unit, RF = 2/gm near 5 MOhm at 30 nA"),
-    Device(CELL, "XFB",           "pfet_01v8_lvt", length=4, width=0.42,
+    Device(CELL, "XREF*",         "pfet_01v8_lvt", length=4, width=0.42,
+           reason="Krummenacher unit, two a side for a common centroid, 15 nA each at rest"),
+    Device(CELL, "XFB*",          "pfet_01v8_lvt", length=4, width=0.42,
            reason="Krummenacher unit, matched to XREF"),
 
     # leakage path
@@ -40,8 +40,8 @@ DEVICES = [
            reason="half-width copy of the pin diode stack, 30 nA through the VREF stack"),
     Device(CELL, "XSHIFT*",       "pfet_01v8_lvt", length=20, width=0.42,
            reason="two in series, a drop near 0.3 V left to the tail"),
-    Device(CELL, "XLEVEL",        "pfet_01v8_lvt", length=4, width=0.42,
-           reason="Krummenacher unit at 30 nA, copies the pair's VSG"),
+    Device(CELL, "XLEVEL*",       "pfet_01v8_lvt", length=4, width=0.42,
+           reason="two Krummenacher units at 15 nA each, copy the pair's VSG"),
     Device(CELL, "XHOLDREF",      "pfet_01v8_lvt", length=14, width=14,
            reason="gate capacitor on VREF, inverted at every corner"),
 ]
