@@ -229,6 +229,28 @@ bench with the extracted core in place of its schematic.
        and 1.46 fF of extra FB to IN.
      - Not fixed in this cut. A shorter IN run needs the input device and
        the Krummenacher pair side by side.
+   * - After the amplifier was redrawn for the draw-ready netlist, LVS
+       found one XHOLD half between VDDA and a net of its own.
+     - The n-tap rail stopped 0.18 um short of the last XHOLD column.
+     - The rail runs the full width of the right-hand column.
+   * - In the same redraw, LVS found the four XFILTER gates floating.
+     - The VDDA wire began 5 nm above the met1 pad on the filter head.
+     - The wire starts at the pad centre.
+   * - KLayout nsdm.1 and psdm.1 on the redrawn amplifier.
+     - The implants of neighbouring devices stood 0.02 to 0.32 um apart
+       (cascode and replica, the two load rows, the cascode gate filter and
+       XHOLD), under the 0.38 um spacing.
+     - Implant is drawn across each gap.
+   * - KLayout npc.2, then npc.1 after the first fill.
+     - The NPC of the replica head and the load head stood 0.17 um apart,
+       as did the NPC of the poly joining the cascode bias head to the
+       XHOLD head. The first fill ended where the XHOLD head began and left
+       a 0.215 um neck.
+     - NPC is drawn across each gap and overlaps the XHOLD head by 0.3 um.
+   * - met1.4 and met1.5 in both decks where the mirror and triode sources
+       drop onto the top of the input guard ring.
+     - The met1 ended flush with the mcon.
+     - The met1 runs 60 nm past the mcon.
 
 6. Filter capacitors
 ====================

@@ -346,6 +346,82 @@ def ring(d, kind, x0, y0, x1, y1, side=410, bottom=True):
 
 
 # -----------------------------------------------------------------------------
+# Folded series stacks
+# -----------------------------------------------------------------------------
+
+
+class Serpentine:
+    """Pins of a folded series stack: its two contacted ends and its head."""
+
+    def __init__(self):
+        self.ends = {}        # (x, y) of each contacted end, by net
+        self.head = None      # (y0, y1) of the poly head
+
+
+TURN_GAP = 250        # diffusion past the gate before a turn
+TURN_BAR = 260        # width of the diffusion turn
+ROW_GAP  = 270        # diffusion spacing between rows
+
+
+def serpentine(d, x, y, kind, width, length, count, nets, head="top"):
+    """count units of one length in series, one row each under a common gate.
+
+    Rows turn in diffusion at alternate ends, so only the two ends of the
+    stack are contacted: nets[0] at the left of the bottom row, nets[1] at
+    the free end of the top row. The head carries no contacts until a pad
+    is placed on it with head_pad().
+    """
+    margin = TURN_GAP + TURN_BAR
+    pitch = width + ROW_GAP
+    poly0 = x + margin
+    poly1 = poly0 + length
+    top = y + (count - 1) * pitch + width
+    result = Serpentine()
+
+    for row in range(count):
+        low = y + row * pitch
+        # a row turns right after an even row and left after an odd one
+        left_free = row == 0 or (row % 2 == 1 and row == count - 1)
+        right_free = row % 2 == 0 and row == count - 1
+        x0 = poly0 - (SD_CONTACT if left_free else margin)
+        x1 = poly1 + (SD_CONTACT if right_free else margin)
+        d.box("diff", x0, low, x1, low + width)
+        if row + 1 < count:
+            bar = (poly1 + TURN_GAP, poly1 + margin) if row % 2 == 0 else (x, x + TURN_BAR)
+            d.box("diff", bar[0], low, bar[1], low + pitch + width)
+        for free, xc in ((left_free, poly0 - SD_CONTACT // 2),
+                         (right_free, poly1 + SD_CONTACT // 2)):
+            if free:
+                net = nets[len(result.ends)]
+                yc = low + width // 2
+                d.box("licon", xc - 85, yc - 85, xc + 85, yc + 85)
+                d.box("li", xc - 85, yc - 165, xc + 85, yc + 165)
+                mcon_pad(d, xc, yc)
+                result.ends[net] = (xc, yc)
+
+    if head == "top":
+        result.head = (top + GATE_EXT, top + GATE_EXT + HEAD)
+        d.box("poly", poly0, y - GATE_EXT, poly1, result.head[1])
+    else:
+        result.head = (y - GATE_EXT - HEAD, y - GATE_EXT)
+        d.box("poly", poly0, result.head[0], poly1, top + GATE_EXT)
+
+    implant = "nsdm" if kind == "n" else "psdm"
+    d.box(implant, x - IMPLANT, y - IMPLANT, poly1 + margin + IMPLANT, top + IMPLANT)
+    if kind == "plvt":
+        d.box("lvtn", x - LVT, y - LVT, poly1 + margin + LVT, top + LVT)
+    return result
+
+
+def head_pad(d, head, x):
+    """Poly contact and met1 pad at x on a head spanning head = (y0, y1)."""
+    y0, y1 = head
+    _head_contacts(d, x - 200, x + 200, y0, y1)
+    mcon_pad(d, x, (y0 + y1) // 2)
+    return (x, (y0 + y1) // 2)
+
+
+# -----------------------------------------------------------------------------
 # Charge amplifier
 # -----------------------------------------------------------------------------
 
@@ -369,136 +445,175 @@ def track(d, y, xs):
 
 
 def draw_csa(d):
-    # tracks of the channel between the NMOS and PMOS rows
-    cascode, inp, bias_cascode, aout, bias_load, gate_load, vdda = (
-        7200 + 500 * i for i in range(7))
+    # -------------------------------------------------------------------------
+    # Left column: input in its ring, cascode, pin diode and mirror, replica
+    # -------------------------------------------------------------------------
 
-    # input device, eight fingers with dummies, in its guard ring
     xinput = strip(d, 810, 1320, "n", 4035, [500] * 8,
                    ["VSSA", "cascode"] * 4 + ["VSSA"], dummy="VSSA")
     ring(d, "p", 0, 0, 10580, 6675, bottom=False)
+    xcascode = strip(d, 810, 7900, "n", 3135, [500] * 4,
+                     ["cascode", "AOUT", "cascode", "AOUT", "cascode"], head="bottom")
+    mirror = strip(d, 5900, 7900, "n", 2060, [2000, 2000],
+                   ["IBCSA", "VSSA", "bias_load"], head="bottom")
+    replica = strip(d, 300, 11605, "n", 420, [10000, 500],
+                    ["VSSA", None, "bias_cascode"])
 
-    # cascode
-    xcascode = strip(d, 11500, 2220, "n", 3135, [500] * 4,
-                     ["cascode", "AOUT", "cascode", "AOUT", "cascode"])
+    # load, two rows of five units on shared gates
+    # The rows stay 1.74 um wide, because the threshold of the load follows
+    # the width of its diffusion and must match the bias diode.
+    load_nets = ["VDDA", "AOUT"] * 3
+    load_low = strip(d, 400, 13255, "p", 1740, [2000] * 5, load_nets, head="bottom")
+    load_high = strip(d, 400, 15265, "p", 1740, [2000] * 5, load_nets, head="top")
+    for low, high in zip(load_low.columns, load_high.columns):
+        m1(d, low[1], low[3], high[2])
+    xbias = strip(d, 400, 17905, "p", 1740, [2000], ["VDDA", "bias_load"])
+    casbias = strip(d, 5120, 17905, "p", 1740, [2000] * 3,
+                    ["VDDA", None, None, "bias_cascode"])
 
-    # load gate filter, four 0.5/20 units folded in a serpentine
-    # The last unit sits 0.7 um to the left, so that its gate_load column can
-    # rise past the links of the units above it.
-    filters = [strip(d, 16900, 5300, "n", 500, [20000], ["bias_load", "filter1"]),
-               strip(d, 16900, 3800, "n", 500, [20000], ["filter2", "filter1"]),
-               strip(d, 16900, 2300, "n", 500, [20000], ["filter2", "filter3"]),
-               strip(d, 16200, 800, "n", 500, [20000], ["gate_load", "filter3"])]
+    # -------------------------------------------------------------------------
+    # Right column: hold capacitors and the two gate filters
+    # -------------------------------------------------------------------------
 
-    # cascode replica over its triode device
-    replica = strip(d, 38500, 1000, "n", 420, [500, 10000],
-                    ["bias_cascode", None, "VSSA"])
+    cashold = strip(d, 13300, 800, "n", 5000, [10000, 10000], ["VSSA"] * 3)
+    filters = serpentine(d, 13300, 6700, "n", 500, 20000, 4,
+                         ["gate_load", "bias_load"], head="top")
+    casfilters = serpentine(d, 13300, 10740, "plvt", 420, 20000, 5,
+                            ["bias_cascode", "cascode_gate"], head="bottom")
+    xhold = strip(d, 13300, 14490, "plvt", 5000, [10000, 10000], ["VDDA"] * 3)
 
-    # pin diode and its 1:1 mirror, sharing the source
-    mirror = strip(d, 39500, 3295, "n", 2060, [2000, 2000],
-                   ["IBCSA", "VSSA", "bias_load"])
+    # rails and well
+    tap(d, "p", 0, 0, 34380, 410)
+    tap(d, "n", 300, 20300, 34380, 20710)
+    d.box("nwell", 120, 12365, 34560, 20890)
+    d.box("nwell", 13120, 9850, 34560, 12365)
 
-    # substrate rail
-    tap(d, "p", 0, 0, 50500, 410)
+    # implant and NPC between neighbours closer than their spacing rules
+    d.box("nsdm", 685, 11035, 4735, 11605)
+    d.box("psdm", 275, 14995, 12685, 15265)
+    d.box("psdm", 13175, 13920, 34505, 14490)
+    d.box("npc", 515, 12535, 11660, 12745)
 
-    # load, ten units with dummies, its bias diode and the cascode bias stack
-    xload = strip(d, 500, 11300, "p", 1740, [2000] * 10,
-                  ["VDDA", "AOUT"] * 5 + ["VDDA"], head="bottom", dummy="VDDA")
-    xbias = strip(d, 30180, 11300, "p", 1740, [2000], ["VDDA", "bias_load"], head="bottom")
-    casbias = strip(d, 33900, 11300, "p", 1740, [2000] * 3,
-                    ["VDDA", None, None, "bias_cascode"], head="bottom")
+    # -------------------------------------------------------------------------
+    # Supplies
+    # -------------------------------------------------------------------------
 
-    # gate hold capacitor above the supply rail
-    xhold = strip(d, 20000, 14900, "p", 5000, [10000, 10000], ["VDDA"] * 3)
-
-    # supply rail and well
-    tap(d, "n", 300, 13900, 41300, 14310)
-    d.box("nwell", 120, 11120, 41480, 14490)
-    d.box("nwell", 19820, 14490, 41260, 20080)
-
-    # VSSA down to the rail
-    for pins in (xinput, replica, mirror):
+    for pins in (xinput, cashold):
         for net, x, y0, y1 in pins.columns:
             if net == "VSSA":
                 m1(d, x, 60, y1)
-
-    # VDDA up to the rail
-    for pins in (xload, xbias, casbias):
+    for pins in (mirror, replica):
+        x, y0, y1 = column(pins, "VSSA")
+        m1(d, x, 6325, y1)
+        d.box("mcon", x - 85, 6385, x + 85, 6555)
+    for pins in (load_high, xbias, casbias, xhold):
         for net, x, y0, y1 in pins.columns:
             if net == "VDDA":
-                m1(d, x, y0, 14250)
-    for net, x, y0, y1 in xhold.columns:
-        m1(d, x, 13960, y1)
+                m1(d, x, y0, 20650)
+
+    # filter gates on VDDA, cascode filter gates on VSSA
+    x, y0, y1 = column(xhold, "VDDA", 1)
+    d.box("met1", x - WIRE // 2, 14170, 25000 + WIRE // 2, 14430)
+    m1(d, x, 14170, y0)
+    head_pad(d, filters.head, 25000)
+    m1(d, 25000, sum(filters.head) // 2, 14430)
+    x, y0, y1 = column(cashold, "VSSA", 1)
+    head_pad(d, casfilters.head, x)
+    m1(d, x, y1, casfilters.head[1])
+
+    # -------------------------------------------------------------------------
+    # Signal path
+    # -------------------------------------------------------------------------
+
+    # input gate, strapped in met2 out to the left edge
+    pads = [gate_pin(d, xinput, x) for x in (2180, 3570, 5290, 7010, 8400)]
+    input_y = pads[0][1]
+    for x, y in pads:
+        via1(d, x, y)
+    m2(d, input_y, 0, 8560)
+    d.label("met2", "IN", 0, input_y - 130, 260, input_y + 130)
 
     # cascode node
+    cascode = 7000
     xs = [rise(d, pin[1:], cascode) for pin in xinput.columns if pin[0] == "cascode"]
     xs += [rise(d, pin[1:], cascode) for pin in xcascode.columns if pin[0] == "cascode"]
     track(d, cascode, xs)
 
-    # input gate
-    pads = [gate_pin(d, xinput, x) for x in (3570, 7010)]
-    xs = [rise(d, (x, y, y), inp) for x, y in pads]
-    track(d, inp, xs)
-    d.label("met2", "IN", xs[0] - 130, inp - 130, xs[0] + 130, inp + 130)
-    input_end = (xs[0], inp)
-
-    # pin diode
-    x, y = gate_pin(d, mirror, 42040)
-    xs = [rise(d, (x, y, y), inp), rise(d, column(mirror, "IBCSA"), inp)]
-    track(d, inp, xs)
-    d.label("met2", "IBCSA", xs[1] - 130, inp - 130, xs[1] + 130, inp + 130)
-
-    # cascode bias
-    xs = [rise(d, (x, y, y), bias_cascode) for x, y in (gate_pin(d, xcascode, 12970),
-                                                       gate_pin(d, replica, 39110))]
-    xs.append(rise(d, column(replica, "bias_cascode"), bias_cascode))
-    xs.append(rise(d, column(casbias, "bias_cascode"), bias_cascode))
-    track(d, bias_cascode, xs)
-
-    # output
+    # output, out to the left edge
+    aout = 12600
     xs = [rise(d, pin[1:], aout) for pin in xcascode.columns if pin[0] == "AOUT"]
-    xs += [rise(d, pin[1:], aout) for pin in xload.columns if pin[0] == "AOUT"]
-    track(d, aout, xs)
-    d.label("met2", "AOUT", xs[0] - 130, aout - 130, xs[0] + 130, aout + 130)
+    xs += [rise(d, pin[1:], aout) for pin in load_low.columns if pin[0] == "AOUT"]
+    m2(d, aout, 0, max(xs) + 160)
+    d.label("met2", "AOUT", 0, aout - 130, 260, aout + 130)
 
-    # load bias
-    x, y = gate_pin(d, xbias, 30360)
-    xs = [rise(d, (x, y, y), bias_load),
-          rise(d, column(xbias, "bias_load"), bias_load),
-          rise(d, column(filters[0], "bias_load"), bias_load),
-          rise(d, column(mirror, "bias_load"), bias_load)]
-    track(d, bias_load, xs)
+    # -------------------------------------------------------------------------
+    # Bias
+    # -------------------------------------------------------------------------
 
-    # filter chain
-    links = [(filters[0], filters[1], "filter1"), (filters[1], filters[2], "filter2"),
-             (filters[2], filters[3], "filter3")]
-    for upper, lower, net in links:
-        top = column(upper, net)
-        bottom = column(lower, net)
-        m1(d, top[0], bottom[1], top[2])
-        if bottom[0] != top[0]:
-            d.box("met1", bottom[0] - WIRE // 2, bottom[1], top[0] + WIRE // 2, bottom[2])
+    # IBCSA, out to the right edge
+    ibcsa = 8400
+    x, y0, y1 = column(mirror, "IBCSA")
+    _, y = gate_pin(d, mirror, x)
+    m1(d, x, y, y1)
+    via1(d, x, ibcsa)
+    m2(d, ibcsa, x - 160, 34380)
+    d.label("met2", "IBCSA", 34120, ibcsa - 130, 34380, ibcsa + 130)
 
-    # load gate
-    xs = [rise(d, (x, y, y), gate_load) for x, y in
-          (gate_pin(d, xload, x) for x in (3040, 7760, 21920, 26640))]
-    x, y = gate_pin(d, casbias, 34080)
-    xs.append(rise(d, (x, y, y), gate_load))
-    xs.append(rise(d, column(filters[3], "gate_load"), gate_load))
-    x, y = gate_pin(d, xhold, 40600)
-    d.box("met1", 40600 - WIRE // 2, y - 160, 41800 + WIRE // 2, y + 160)
-    xs.append(rise(d, (41800, y, y), gate_load))
-    track(d, gate_load, xs)
+    # bias_load: mirror drain, filter input and the bias diode
+    x, y0, y1 = column(mirror, "bias_load")
+    filter_x, filter_y = filters.ends["bias_load"]
+    m1(d, x, y0, 18935)
+    via1(d, x, filter_y)
+    via1(d, filter_x, filter_y)
+    m2(d, filter_y, x - 160, filter_x + 160)
+    via1(d, x, 18775)
+    diode_x, y0, y1 = column(xbias, "bias_load")
+    _, y = gate_pin(d, xbias, diode_x)
+    m1(d, diode_x, y0, y)
+    via1(d, diode_x, 18775)
+    m2(d, 18775, diode_x - 160, x + 160)
 
-    # filter gates to VDDA
-    pads = [gate_pin(d, pins, 27900) for pins in filters]
-    m1(d, 27900, pads[-1][1] - 160, vdda)
-    xs = [rise(d, (27900, vdda, vdda), vdda), rise(d, (29680, vdda, 14250), vdda)]
-    track(d, vdda, xs)
+    # gate_load: filter output, load and cascode bias gates, hold capacitor
+    # The cascode bias head is joined to the hold head in poly.
+    lane = 12930
+    x, y = filters.ends["gate_load"]
+    d.box("met1", lane - WIRE // 2, y - WIRE // 2, x, y + WIRE // 2)
+    d.box("poly", 12340, 19825, 13300, 20155)
+    head_pad(d, (19825, 20155), lane)
+    d.box("npc", 12200, 19805, 13600, 20175)
+    m1(d, lane, y - WIRE // 2, 20150)
+    _, low = gate_pin(d, load_high, 11600)
+    _, high = gate_pin(d, casbias, 11600)
+    m1(d, 11600, low, high)
 
-    d.label("met1", "VSSA", 1000, 80, 2000, 330)
-    d.label("met1", "VDDA", 1000, 13980, 2000, 14230)
-    return input_end
+    # bias_cascode: replica, cascode bias stack and the cascode gate filter
+    x, y0, y1 = column(replica, "bias_cascode")
+    _, head_y = gate_pin(d, replica, x)
+    start_x, start_y = casfilters.ends["bias_cascode"]
+    m1(d, x, start_y - 160, head_y)
+    via1(d, x, start_y)
+    via1(d, start_x, start_y)
+    m2(d, start_y, x - 160, start_x + 160)
+    x, y0, y1 = column(casbias, "bias_cascode")
+    via2(d, x, start_y)
+    stack(d, x, 18775)
+    m3(d, x, start_y - 250, 18775 + 250)
+
+    # cascode_gate: cascode gates, hold capacitor and the filter output
+    _, y = gate_pin(d, xcascode, 1850)
+    via1(d, 1850, y)
+    via1(d, 11200, y)
+    m2(d, y, 1850 - 160, 11200 + 160)
+    _, hold_y = gate_pin(d, cashold, 14000)
+    m1(d, 11200, hold_y - WIRE // 2, y)
+    d.box("met1", 11200 - WIRE // 2, hold_y - WIRE // 2, 14000, hold_y + WIRE // 2)
+    end_x, end_y = casfilters.ends["cascode_gate"]
+    gate_pin(d, cashold, end_x)
+    m1(d, end_x, hold_y, end_y)
+
+    d.label("met1", "VSSA", 20000, 80, 21000, 330)
+    d.label("met1", "VDDA", 20000, 20380, 21000, 20630)
+    return pads[0][0], input_y
 
 
 # -----------------------------------------------------------------------------
