@@ -229,6 +229,33 @@ bench with the extracted core in place of its schematic.
        and 1.46 fF of extra FB to IN.
      - Not fixed in this cut. A shorter IN run needs the input device and
        the Krummenacher pair side by side.
+   * - Magic's licon.14 and licon.9 + psdm.5a failed on every head bar of
+       the stacked 0.5 um units in the redrawn Krummenacher network, and on
+       the bars next to the p-taps.
+     - At a 1.1 um row pitch the poly contacts stood 0.17 um from the next
+       row's diffusion (rule 0.19 um), and 0.18 um from a p-tap (rule
+       0.235 um to p-diffusion).
+     - Rows of 0.5 um units at a 1.12 um pitch, and taps moved clear of the
+       contacts. The move also cleared psdm.1 between the VREF hold and the
+       tap below it.
+   * - The kit's KLayout deck failed nsdm.1 between stacked rows and npc.2
+       between the joined head bars of the sink and diode rows.
+     - Each strip draws its own implant and NPC, which stood 0.35 um and
+       0.02 um apart (rules 0.38 um and 0.27 um).
+     - One nsdm over each block of rows, and NPC across each gap between
+       joined bars.
+   * - Metal1 minimum area (met1.6) failed on single-contact columns of the
+       0.42 um and 0.5 um units.
+     - One mcon gives a met1 pad of 0.075 square um, against a rule of
+       0.083 square um.
+     - Columns tied in li carry no met1. The others are stretched to
+       0.33 um.
+   * - Notches failed li.1 at the VKRUM diode's tie and met1.2 at the
+       mirror's VKRUM output.
+     - The tie and the strap ended 30 nm to 70 nm short of the edge of the
+       shape they joined.
+     - The tie spans the whole head li, and the strap has the height of the
+       via pad.
 
 6. Filter capacitors
 ====================

@@ -505,170 +505,389 @@ def draw_csa(d):
 # Krummenacher network
 # -----------------------------------------------------------------------------
 
+HOLD     = 13000      # cap_mim_m3_1 hold plate side
+HOLD_GAP = 840        # CAPM spacing between hold plates
 
-def drop(d, x, y_top, y_track):
-    """met3 from a stack down to a met2 track, with its via."""
-    m3(d, x, y_track - 200, y_top + 200)
-    via2(d, x, y_track)
-    return x
+
+def contact(d, x, y0, y1, metal=True):
+    """Contacted column across a diffusion, as (x, y0, y1) of its top layer."""
+    licons = d.cuts("licon", CUT_LICON, PITCH_LICON, x - 85, y0 + 40, x + 85, y1 - 40)
+    low = min(c[1] for c in licons)
+    high = max(c[3] for c in licons)
+    d.box("li", x - 85, low - 80, x + 85, high + 80)
+    if not metal:
+        return (x, low - 80, high + 80)
+    mcons = d.cuts("mcon", CUT_MCON, PITCH_MCON, x - 85, low, x + 85, high)
+    m_low = min(c[1] for c in mcons) - 60
+    m_high = max(c[3] for c in mcons) + 60
+    d.box("met1", x - WIRE // 2, m_low, x + WIRE // 2, m_high)
+    return (x, m_low, m_high)
+
+
+def li_tie(d, x, y0, y1):
+    d.box("li", x - 85, y0, x + 85, y1)
+
+
+def m2_up(d, x, y0, y1):
+    d.box("met2", x - WIRE // 2, y0, x + WIRE // 2, y1)
+
+
+def pair_row(d, x, y):
+    """Krummenacher pair as BAAB between shorted dummies, every head above.
+
+    IN is the one drain column in the middle, so the dummies sit on leak,
+    whose capacitance does not matter. The outer columns carry only li.
+    """
+    width, length = 420, 4000
+    nets = ["leak", "leak", "common", "IN", "common", "leak", "leak"]
+    gate_nets = ["leak", "FB", "VREF", "VREF", "FB", "leak"]
+    pitch = SD_CONTACT + length
+    top = y + width
+    end = x + len(nets) * SD_CONTACT + len(gate_nets) * length
+    d.box("diff", x, y, end, top)
+    d.box("psdm", x - IMPLANT, y - IMPLANT, end + IMPLANT, top + IMPLANT)
+    d.box("lvtn", x - LVT, y - LVT, end + LVT, top + LVT)
+
+    pins = Strip()
+    for index, net in enumerate(nets):
+        xc = x + SD_CONTACT // 2 + index * pitch
+        metal = net == "IN" or (net == "leak" and index not in (0, len(nets) - 1))
+        pins.columns.append((net,) + contact(d, xc, y, top, metal=metal))
+
+    # gates, one head bar for each run of a gate net
+    h0, h1 = top + GATE_EXT, top + GATE_EXT + HEAD
+    for index in range(len(gate_nets)):
+        g0 = x + SD_CONTACT + index * pitch
+        pins.gates.append((g0, g0 + length))
+        d.box("poly", g0, y - GATE_EXT, g0 + length, h1)
+    start = 0
+    for index in range(1, len(gate_nets) + 1):
+        if index < len(gate_nets) and gate_nets[index] == gate_nets[start]:
+            continue
+        bar0, bar1 = pins.gates[start][0], pins.gates[index - 1][1]
+        d.box("poly", bar0, h0, bar1, h1)
+        _head_contacts(d, bar0, bar1, h0, h1)
+        pins.heads.append((bar0, bar1, (h0 + h1) // 2))
+        start = index
+
+    # dummy ends
+    for outer, inner in ((0, 1), (-1, -2)):
+        xs = [pins.columns[outer][1], pins.columns[inner][1]]
+        for xc in xs:
+            li_tie(d, xc, y + 45, h1 - 80)
+        d.box("li", min(xs) - 85, h0 + 80, max(xs) + 85, h1 - 80)
+    return pins
+
+
+def stack_rows(d, x, y, pitch, kind, width, length, chain, flip=False):
+    """Series units one to a row, upwards, linked at alternate ends, heads above."""
+    rows = []
+    for k in range(len(chain) - 1):
+        nets = [chain[k], chain[k + 1]]
+        if (k % 2 == 1) != flip:
+            nets.reverse()
+        rows.append(strip(d, x, y + k * pitch, kind, width, [length], nets))
+    for k in range(len(rows) - 1):
+        lower, upper = column(rows[k], chain[k + 1]), column(rows[k + 1], chain[k + 1])
+        m1(d, lower[0], lower[1], upper[2])
+    return rows
+
+
+def implant(d, kind, x0, y0, x1, y1):
+    """One implant over diffusions that stand closer than its spacing rule."""
+    layer = "nsdm" if kind == "n" else "psdm"
+    d.box(layer, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+
+
+def join_heads(d, left, right):
+    """Poly and NPC across the gap between the head bars of rows side by side."""
+    for a, b in zip(left, right):
+        _, x0, y = a.heads[0]
+        x1 = b.heads[0][0]
+        d.box("poly", x0, y - HEAD // 2, x1, y + HEAD // 2)
+        d.box("npc", x0 - 300, y - HEAD // 2 - 20, x1 + 300, y + HEAD // 2 + 20)
+
+
+def gate_pads(d, rows, x):
+    """Gate pads of stacked rows at x, joined in met1."""
+    pads = [gate_pin(d, pins, x) for pins in rows]
+    m1(d, x, pads[0][1] - 160, pads[-1][1] + 160)
+    return pads
+
+
+def hold_plate(d, x, y):
+    """One VKRUM hold unit: CAPM over the VDDA plate, met4 top through a via3 grid."""
+    d.box("met3", x - 140, y - 140, x + HOLD + 140, y + HOLD + 140)
+    d.box("capm", x, y, x + HOLD, y + HOLD)
+    d.box("met4", x, y, x + HOLD, y + HOLD)
+    d.cuts("via3", 200, 1600, x + 300, y + 300, x + HOLD - 300, y + HOLD - 300)
 
 
 def draw_krummenacher(d):
-    ikrum, vkrum, vref, leak, common, shift = (22500 + 500 * i for i in range(6))
-    row = 26000
+    # columns of the floorplan
+    rows_x = 805                      # left end of the stacks
+    rows_half = rows_x + 20990
+    rows_end = rows_x + 41710
+    centre = rows_x + 13920           # IN column of the pair and the sink
+    pair_x = centre - 13260
+    vssa_x, fb_x = rows_x - 475, rows_x - 680
+    vref_x, ikrum_x = rows_x + 15420, rows_x + 28500
+    vdda_x, vkrum_x = rows_x + 40700, rows_x + 41200
 
-    # diode and sink stacks, interleaved rows of 0.5/20 units
-    # The sink rows are offset by 0.8 um, so that each stack's links between
-    # rows pass beside the other stack's columns.
-    diode_nets = [["leak", "diode1"], ["diode2", "diode1"], ["diode2", "diode3"],
-                  ["diode4", "diode3"], ["diode4", "VSSA"]]
-    sink_nets = [["IN", "sink1"], ["sink2", "sink1"], ["sink2", "sink3"],
-                 ["sink4", "sink3"], ["sink4", "VSSA"]]
-    diodes, sinks = [], []
-    for k in range(5):
-        diodes.append(strip(d, 0, 14300 - 3000 * k, "n", 500, [20000], diode_nets[k]))
-        sinks.append(strip(d, 800, 12800 - 3000 * k, "n", 500, [20000], sink_nets[k]))
-    for chain, prefix in ((diodes, "diode"), (sinks, "sink")):
-        for k in range(4):
-            net = f"{prefix}{k + 1}"
-            upper, lower = column(chain[k], net), column(chain[k + 1], net)
-            m1(d, upper[0], lower[1], upper[2])
-        x, y0, y1 = column(chain[4], "VSSA")
-        m1(d, x, 60, y1)
+    # rows of the floorplan
+    short_y, pair_y = 250, 1650
+    tap1_y, long_y = 3420, 4130
+    tap2_y, ckrum_y = 9780, 10860
+    tap3_y, mirror_y = 31130, 31840
+    tap4_y, hold_y, stacksink_y = 39990, 41070, 40700
+    level_tap_y, level_y, shift_y = 46320, 47000, 49050
+    top_tap_y = 55340
 
-    # stack gates, tied to the first diode's drain
-    pads = [gate_pin(d, pins, 10500) for pins in diodes + sinks]
-    m1(d, 10500, min(y for _, y in pads) - 160, max(y for _, y in pads) + 160)
-    x, y0, y1 = column(diodes[0], "leak")
-    _, head_y = gate_pin(d, diodes[0], x)
-    m1(d, x, y0, head_y)
-    stack(d, x, head_y)
-    drop(d, x, head_y, leak)
-    leak_xs = [x]
+    # short units of the sink and diode stacks, at the IN edge
+    diode_short = strip(d, rows_x, short_y, "n", 500, [1000] * 10,
+                        ["diode10"] + [None] * 9 + ["leak"])
+    sink_short = strip(d, centre - 180, short_y, "n", 500, [1000] * 10,
+                       ["IN"] + [None] * 9 + ["sink10"])
+    join_heads(d, [diode_short], [sink_short])
+    x, y0, y1 = column(diode_short, "leak")
+    li_tie(d, x, short_y + 400, diode_short.heads[0][2])
+    m1(d, x, y0 - 20, y1 + 20)
 
-    # sink output up to the input node
-    x, y0, y1 = column(sinks[0], "IN")
-    stack(d, x, (y0 + y1) // 2)
-    m3(d, x, (y0 + y1) // 2 - 200, row + 2900)
+    # The pair's well blocks the reach of the taps above it, so the short
+    # units have their own taps at both ends.
+    tap(d, "p", rows_x - 680, short_y, rows_x - 270, short_y + 500)
+    tap(d, "p", centre + 13060, short_y, centre + 13470, short_y + 500)
 
-    # substrate rails
-    tap(d, "p", 0, 0, 64500, 410)
-    tap(d, "p", 0, 15800, 22630, 16210)
-    m1(d, 22500, 60, 16150)
+    # Krummenacher pair in the well of its common source
+    # The dummy gates reach down to the short stacks' head bar, which gives
+    # that bar its leak connection.
+    pair = pair_row(d, pair_x, pair_y)
+    bar_top = sink_short.heads[0][2] + HEAD // 2
+    for index in (0, -1):
+        g0, g1 = pair.gates[index]
+        d.box("poly", g0, bar_top - 160, g1, pair_y - GATE_EXT)
+    tap(d, "n", pair_x, pair_y + 1050, pair_x + 26520, pair_y + 1460, metal=False)
+    d.box("nwell", pair_x - 180, pair_y - 180, pair_x + 26700, pair_y + 1640)
+    for net, x, y0, y1 in pair.columns:
+        if net == "common":
+            li_tie(d, x, pair_y + 45, pair_y + 1340)
 
-    # IKRUM pin diode, VKRUM mirror and VREF stack sink
-    # The rows are staggered by 0.7 um, so that each drain column rises past
-    # the rows above it.
-    stacksink = strip(d, 1400, 16800, "n", 500, [20000], ["VREF", "VSSA"])
-    pin = strip(d, 700, 18400, "n", 1000, [20000], ["IKRUM", "VSSA"])
-    mirror = strip(d, 0, 20500, "n", 1000, [20000], ["VKRUM", "VSSA"])
-    for pins in (stacksink, pin, mirror):
-        x, y0, y1 = column(pins, "VSSA")
-        m1(d, x, 16150, y1)
-    pads = [gate_pin(d, pins, 12000) for pins in (stacksink, pin, mirror)]
-    m1(d, 12000, pads[0][1] - 160, pads[-1][1])
-    ikrum_xs = [rise(d, (12000, pads[-1][1], pads[-1][1]), ikrum),
-                rise(d, column(pin, "IKRUM"), ikrum)]
-    vkrum_xs = [rise(d, column(mirror, "VKRUM"), vkrum)]
-    vref_xs = [rise(d, column(stacksink, "VREF"), vref)]
-
-    # CKRUM, two 20/20 units
-    ckrum = strip(d, 23200, 1000, "n", 20000, [20000, 20000], ["VSSA"] * 3)
-    tap(d, "p", 23000, 21800, 64500, 22210,
-        metal=[(23000, 34600), (35400, 54600), (55400, 64500)])
-    for _, x, y0, y1 in ckrum.columns:
-        m1(d, x, 60, 22150)
-    for x in (35000, 55000):
-        _, y = gate_pin(d, ckrum, x)
-        leak_xs.append(rise(d, (x, y, y), leak))
-
-    # Krummenacher pair between dummies, in the well of its common source
-    # One 0.42/4 unit a side can't be split, so the pair is mirrored about
-    # its shared source rather than cross-coupled.
-    dummies = [strip(d, 1000, row, "plvt", 420, [4000], ["common", "common"]),
-               strip(d, 16160, row, "plvt", 420, [4000], ["common", "common"])]
-    pair = strip(d, 6400, row, "plvt", 420, [4000, 4000], ["IN", "common", "leak"],
-                 head=["bottom", "top"])
-    tap(d, "n", 600, row + 1400, 21280, row + 1810)
-    d.box("nwell", 420, row - 180, 21460, row + 1990)
-    for pins in dummies:
-        for _, x, y0, y1 in pins.columns:
-            m1(d, x, y0, row + 1500)
-        gate_pin(d, pins, pins.columns[0][1])
-    x, y0, y1 = column(pair, "common")
-    m1(d, x, y0, row + 1500)
-    common_xs = [rise(d, (x, y0, y1), common)]
-    leak_xs.append(rise(d, column(pair, "leak"), leak))
-    x, y = gate_pin(d, pair, 8760, 0)
-    vref_xs.append(rise(d, (x, y, y), vref))
-    x, y = gate_pin(d, pair, 13120, 1)
-    stack(d, x, y, "met4")
-    fb = (x, y)
+    # IN, straight from the pair to the sink and on to the edge
     x, y0, y1 = column(pair, "IN")
-    stack(d, x, (y0 + y1) // 2)
-    m3(d, x, (y0 + y1) // 2 - 200, row + 2900)
-    d.box("met3", 780, row + 2500, x + 200, row + 2900)
+    m1(d, x, 0, y1)
+    d.label("met1", "IN", x - 130, 0, x + 130, 260)
 
-    # tail and VKRUM diode, sharing VDDA
-    tail = strip(d, 23100, row, "plvt", 1000, [4000, 4000], ["common", "VDDA", "VKRUM"],
-                 head="bottom")
-    common_xs.append(rise(d, column(tail, "common"), common))
-    vkrum_xs.append(rise(d, column(tail, "VKRUM"), vkrum))
-    x, y = gate_pin(d, tail, column(tail, "VDDA")[0])
-    vkrum_xs.append(rise(d, (x, y, y), vkrum))
+    # FB heads joined in met2 and out at the left edge
+    fb_y = pair.heads[1][2]
+    for index in (1, 3):
+        x, y = gate_pin(d, pair, (pair.heads[index][0] + pair.heads[index][1]) // 2, index)
+        via1(d, x, y)
+    m2(d, fb_y, fb_x, x + 160)
+    d.label("met2", "FB", fb_x, fb_y - 130, fb_x + 260, fb_y + 130)
 
-    # VREF level shift, two 0.42/20 units folded
-    shift_upper = strip(d, 33100, row + 1500, "plvt", 420, [20000], ["VDDA", "shift1"],
-                        head="bottom")
-    shift_lower = strip(d, 33100, row, "plvt", 420, [20000], ["shift", "shift1"],
-                        head="bottom")
-    upper, lower = column(shift_upper, "shift1"), column(shift_lower, "shift1")
-    m1(d, upper[0], lower[1], upper[2])
-    pads = [gate_pin(d, pins, 43000) for pins in (shift_upper, shift_lower)]
-    vref_xs.append(rise(d, (43000, pads[0][1], pads[0][1]), vref))
-    shift_xs = [rise(d, column(shift_lower, "shift"), shift)]
+    # tail and VKRUM diode, sharing VDDA in their own well
+    tail = strip(d, centre + 14890, pair_y, "plvt", 1000, [4000, 4000],
+                 ["common", "VDDA", "VKRUM"], head="bottom")
+    x, y0, y1 = column(tail, "VKRUM")
+    li_tie(d, x, tail.heads[0][2] - 85, pair_y + 100)
+    tap(d, "n", centre + 24240, pair_y, centre + 24650, pair_y + 1000)
+    d.box("nwell", centre + 14710, pair_y - 180, centre + 24830, pair_y + 1180)
 
-    # VREF diode in the well of its own source
-    level = strip(d, 55900, row, "plvt", 420, [4000], ["VREF", "shift"], head="bottom")
+    # common from the pair's tap to the tail
+    common_y = pair_y + 1255
+    mcon_pad(d, centre + 11580, common_y)
+    via1(d, centre + 11580, common_y)
+    x, y0, y1 = column(tail, "common")
+    via1(d, x, common_y)
+    m1(d, x, y0, common_y)
+    m2(d, common_y, centre + 11420, x + 160)
+
+    # VDDA and VKRUM of the tail out to the channel
+    x, y0, y1 = column(tail, "VDDA")
+    m1(d, x, y0, common_y + 160)
+    via1(d, x, common_y)
+    m1(d, centre + 24445, pair_y + 500, common_y + 160)
+    via1(d, centre + 24445, common_y)
+    m2(d, common_y, x - 160, vdda_x + 160)
+    x, y = gate_pin(d, tail, centre + 21600)
+    via1(d, x, y)
+    m2(d, y, x - 160, vkrum_x + 160)
+    vkrum_low = y
+
+    # substrate tap above the pair
+    tap(d, "p", rows_x - 680, tap1_y, rows_end, tap1_y + 410, metal=False)
+    tap1 = tap1_y + 205
+    for x in (vssa_x, centre + 13265):
+        mcon_pad(d, x, tap1)
+    m1(d, centre + 13265, short_y + 100, tap1)
+
+    # long units of the diode and sink stacks, side by side
+    diode_long = stack_rows(d, rows_x, long_y, 1120, "n", 500, 20000,
+                            ["diode10", "diode11", "diode12", "diode13", "diode14", "VSSA"])
+    sink_long = stack_rows(d, rows_half, long_y, 1120, "n", 500, 20000,
+                           ["sink10", "sink11", "sink12", "sink13", "sink14", "VSSA"])
+    join_heads(d, diode_long, sink_long)
+    implant(d, "n", rows_x, long_y, rows_end, long_y + 4 * 1120 + 500)
+    x, y0, y1 = column(diode_short, "diode10")
+    m1(d, x, y0, column(diode_long[0], "diode10")[2])
+
+    # sink10 around the pair's right end
+    x, y0, y1 = column(sink_short, "sink10")
+    m1(d, x, y0, tap1 + 160)
+    via1(d, x, tap1)
+    target = column(sink_long[0], "sink10")
+    via1(d, target[0], tap1)
+    m2(d, tap1, target[0] - 160, x + 160)
+    m1(d, target[0], tap1 - 160, target[2])
+
+    # substrate tap over the long units
+    tap(d, "p", rows_x - 680, tap2_y, rows_end, tap2_y + 410, metal=False)
+    tap2 = tap2_y + 205
+    for rows in (diode_long, sink_long):
+        x, y0, y1 = column(rows[-1], "VSSA")
+        m1(d, x, y0, tap2 + 160)
+        mcon_pad(d, x, tap2)
+    mcon_pad(d, vssa_x, tap2)
+
+    # CKRUM, two 20/20 units headed below
+    ckrum = strip(d, rows_x, ckrum_y, "n", 20000, [20000, 20000], ["VSSA"] * 3, head="bottom")
+
+    # leak from the pair's inner leak columns through every head bar
+    for net, x, y0, y1 in pair.columns[1:-1]:
+        if net != "leak":
+            continue
+        gate_pads(d, diode_long if x < rows_half else sink_long, x)
+        _, y = gate_pin(d, ckrum, x)
+        m1(d, x, y0, y)
+
+    # substrate tap over CKRUM
+    tap(d, "p", rows_x - 680, tap3_y, rows_end, tap3_y + 410, metal=False)
+    tap3 = tap3_y + 205
+    for net, x, y0, y1 in ckrum.columns:
+        m1(d, x, y0, tap3 + 160)
+        mcon_pad(d, x, tap3)
+    mcon_pad(d, vssa_x, tap3)
+
+    # IKRUM pin diode and its VKRUM copy, side by side
+    pin = stack_rows(d, rows_x, mirror_y, 1620, "n", 1000, 20000,
+                     ["IKRUM", "pin1", "pin2", "pin3", "pin4", "VSSA"])
+    mirror = stack_rows(d, rows_half, mirror_y, 1620, "n", 1000, 20000,
+                        ["VKRUM", "mirror1", "mirror2", "mirror3", "mirror4", "VSSA"], flip=True)
+    join_heads(d, pin, mirror)
+    implant(d, "n", rows_x, mirror_y, rows_end, mirror_y + 4 * 1620 + 1000)
+    x, y0, y1 = column(pin[0], "IKRUM")
+    li_tie(d, x, y1, pin[0].heads[0][2])
+
+    # substrate tap over the mirror
+    tap(d, "p", rows_x - 680, tap4_y, rows_end, tap4_y + 410, metal=False)
+    tap4 = tap4_y + 205
+    for rows in (pin, mirror):
+        x, y0, y1 = column(rows[-1], "VSSA")
+        m1(d, x, y0, tap4 + 160)
+        mcon_pad(d, x, tap4)
+    mcon_pad(d, vssa_x, tap4)
+    m1(d, vssa_x, 0, tap4 + 160)
+    d.label("met1", "VSSA", vssa_x - 130, 0, vssa_x + 130, 260)
+
+    # VREF stack sink, VSSA end down at the tap
+    stacksink = stack_rows(d, rows_x + 15800, stacksink_y, 1120, "n", 500, 20000,
+                           ["VSSA", "stack4", "stack3", "stack2", "stack1", "VREF"], flip=True)
+    implant(d, "n", rows_x + 15800, stacksink_y, rows_x + 36520, stacksink_y + 4 * 1120 + 500)
+    x, y0, y1 = column(stacksink[0], "VSSA")
+    m1(d, x, tap4 - 160, y1)
+    mcon_pad(d, x, tap4)
+
+    # IKRUM gates of the mirror and the stack sink, out at the right edge
+    pads = gate_pads(d, mirror + stacksink, ikrum_x)
+    _, y = pads[2]
+    d.box("met1", ikrum_x, y - 130, rows_end + 180, y + 130)
+    d.label("met1", "IKRUM", rows_end - 80, y - 130, rows_end + 180, y + 130)
+
+    # VKRUM from the mirror out to the channel
+    x, y0, y1 = column(mirror[0], "VKRUM")
+    y = (y0 + y1) // 2
+    d.box("met1", vkrum_x - WIRE // 2, y - 160, x + WIRE // 2, y + 160)
+    via1(d, vkrum_x, y)
+    vkrum_high = y
+
+    # VREF hold, inverted, headed below
+    hold = strip(d, rows_x, hold_y, "plvt", 14000, [14000], ["VDDA", "VDDA"], head="bottom")
+
+    # level units in the shift well, its tap below
+    tap(d, "n", rows_x + 16350, level_tap_y, rows_x + 25430, level_tap_y + 410)
+    level = strip(d, rows_x + 16350, level_y, "plvt", 420, [4000, 4000],
+                  ["shift", "VREF", "shift"])
     x, y0, y1 = column(level, "VREF")
-    gate_pin(d, level, x)
-    vref_xs.append(rise(d, (x, y0, y1), vref))
-    x, y0, y1 = column(level, "shift")
-    m1(d, x, y0, row + 1500)
-    shift_xs.append(rise(d, (x, y0, y1), shift))
-    tap(d, "n", 55700, row + 1400, 60900, row + 1810)
-    d.box("nwell", 55520, row - 180, 61080, row + 1990)
+    li_tie(d, x, y1, level.heads[0][2])
+    m1(d, x, y0 - 20, y1 + 20)
+    for net, x, y0, y1 in level.columns:
+        if net == "shift":
+            m1(d, x, level_tap_y + 200, y1)
+    d.box("nwell", rows_x + 16170, level_tap_y - 180, rows_x + 25610, level_y + 600)
 
-    # supply rail and the bias hold capacitors above it
-    tap(d, "n", 23000, row + 2400, 54000, row + 2810)
-    for pins in (tail, shift_upper):
-        x, y0, y1 = column(pins, "VDDA")
-        m1(d, x, y0, row + 2750)
-    holds = [strip(d, 23100, row + 3400, "plvt", 14000, [14000], ["VDDA", "VDDA"]),
-             strip(d, 38820, row + 3400, "plvt", 14000, [14000], ["VDDA", "VDDA"])]
-    for pins in holds:
-        for _, x, y0, y1 in pins.columns:
-            m1(d, x, row + 2460, y1)
-    for pins, x, net_xs, y_track in ((holds[0], 30000, vkrum_xs, vkrum),
-                                     (holds[1], 46000, vref_xs, vref)):
-        _, y = gate_pin(d, pins, x)
-        stack(d, x, y)
-        net_xs.append(drop(d, x, y, y_track))
-    d.box("nwell", 22820, row - 180, 54180, row + 17580)
+    # VREF drop, two 0.42/20 units over the level shift
+    shift = stack_rows(d, rows_x + 16350, shift_y, 1100, "plvt", 420, 20000,
+                       ["shift", "shift1", "VDDA"])
+    lower = column(level, "shift")
+    upper = column(shift[0], "shift")
+    m1(d, lower[0], lower[1], upper[2])
 
-    # channel
-    for y, xs in ((ikrum, ikrum_xs), (vkrum, vkrum_xs), (vref, vref_xs), (leak, leak_xs),
-                  (common, common_xs), (shift, shift_xs)):
-        track(d, y, xs)
+    # VREF from the pair up to its stack
+    x, y = gate_pin(d, pair, vref_x, 2)
+    m1(d, vref_x, y - 160, top_tap_y + 700)
+    d.label("met1", "VREF", vref_x - 130, top_tap_y + 440, vref_x + 130, top_tap_y + 700)
+    _, y = gate_pin(d, hold, rows_x + 14200)
+    d.box("met1", rows_x + 14070, y - 130, vref_x, y + 130)
+    x, y0, y1 = column(stacksink[-1], "VREF")
+    d.box("met1", vref_x, y0, x, y0 + 260)
+    pads = gate_pads(d, [level] + shift, rows_x + 18000)
+    _, y = pads[0]
+    via1(d, rows_x + 18000, y)
+    via1(d, vref_x, y)
+    m2(d, y, vref_x - 160, rows_x + 18160)
 
-    d.label("met2", "IKRUM", ikrum_xs[1] - 130, ikrum - 130, ikrum_xs[1] + 130, ikrum + 130)
-    d.label("met2", "VKRUM", vkrum_xs[0] - 130, vkrum - 130, vkrum_xs[0] + 130, vkrum + 130)
-    d.label("met2", "VREF", vref_xs[0] - 130, vref - 130, vref_xs[0] + 130, vref + 130)
-    d.label("met3", "IN", 3000, row + 2500, 3400, row + 2900)
-    d.label("met4", "FB", fb[0] - 200, fb[1] - 200, fb[0] + 200, fb[1] + 200)
-    d.label("met1", "VSSA", 1000, 80, 2000, 330)
-    d.label("met1", "VDDA", 24000, row + 2480, 25000, row + 2730)
-    return fb, row
+    # VDDA wells and the top rail
+    d.box("nwell", rows_x - 180, hold_y - 180, rows_x + 14900, top_tap_y + 590)
+    d.box("nwell", rows_x - 180, shift_y - 180, rows_end + 180, top_tap_y + 590)
+    tap(d, "n", rows_x, top_tap_y, rows_end, top_tap_y + 410,
+        metal=[(rows_x, vref_x - 500), (vref_x + 500, rows_end)])
+    top_rail = top_tap_y + 205
+    for pins in (hold, shift[-1]):
+        for net, x, y0, y1 in pins.columns:
+            if net == "VDDA":
+                m1(d, x, y0, top_rail)
+    d.box("met1", rows_end - 500, top_rail - 130, vdda_x + 130, top_rail + 130)
+    via1(d, vdda_x, top_rail)
+    m2_up(d, vdda_x, common_y - 130, top_rail + 130)
+    d.label("met1", "VDDA", rows_x + 2000, top_rail - 130, rows_x + 3000, top_rail + 130)
+
+    # VKRUM hold plates over CKRUM and over the VREF hold
+    # The three over CKRUM share one bottom plate and one top, which only
+    # adds to the hold.
+    plate_y = ckrum_y + 3500
+    plates_end = rows_x + 140 + 3 * HOLD + 2 * HOLD_GAP
+    for k in range(3):
+        hold_plate(d, rows_x + 140 + k * (HOLD + HOLD_GAP), plate_y)
+    hold_plate(d, rows_x + 860, hold_y + 500)
+    d.box("met3", rows_x, plate_y - 140, plates_end + 140, plate_y + HOLD + 140)
+    d.box("met4", rows_x + 140, plate_y, plates_end, plate_y + HOLD)
+    d.box("met4", rows_x + 4000, plate_y + HOLD, rows_x + 6000, hold_y + 600)
+
+    # VDDA to the bottom plates
+    via2(d, vdda_x, plate_y - 340)
+    d.box("met3", rows_x + 720, hold_y + 1000, rows_x + 14790, hold_y + 1500)
+    x, y0, y1 = column(hold, "VDDA", 1)
+    stack(d, x, hold_y + 1250)
+
+    # VKRUM down from the plates to the channel
+    drop_y = plate_y + HOLD + 2360
+    d.box("met4", vkrum_x - 1700, plate_y + HOLD - 200, vkrum_x + 250, drop_y + 250)
+    via3(d, vkrum_x, drop_y)
+    via2(d, vkrum_x, drop_y)
+    m2_up(d, vkrum_x, vkrum_low - 130, vkrum_high + 130)
+    d.label("met2", "VKRUM", vkrum_x - 130, vkrum_high - 130, vkrum_x + 130, vkrum_high + 130)
+
+    return (fb_x, fb_y), pair_y
 
 
 # -----------------------------------------------------------------------------
