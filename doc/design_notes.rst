@@ -227,8 +227,12 @@ bench with the extracted core in place of its schematic.
      - 15.4 fF of wiring on IN, 7.8 fF of it to VSSA, with a 26 um met3
        run from the input gate to the sink stack and seven separate plates,
        and 1.46 fF of extra FB to IN.
-     - Not fixed in this cut. A shorter IN run needs the input device and
-       the Krummenacher pair side by side.
+     - The network is mirrored under the amplifier with the pair's IN
+       column straight below the input strap, and the plates stand beside
+       the input. The extracted IN wiring is 10.2 fF, 0.90 fF of it to FB.
+       On the extracted core the gain is 22.23 uV/e- at tt and 18.15 at
+       ss_hot, against 22.09 and 17.89 on the schematic, and ENC is 161.9
+       and 188.9 e- rms, against 159.1 and 186.8.
    * - After the amplifier was redrawn for the draw-ready netlist, LVS
        found one XHOLD half between VDDA and a net of its own.
      - The n-tap rail stopped 0.18 um short of the last XHOLD column.
@@ -278,6 +282,30 @@ bench with the extracted core in place of its schematic.
        shape they joined.
      - The tie spans the whole head li, and the strap has the height of the
        via pad.
+   * - In the joined core, Magic's met1.2 and KLayout's m1.2 failed where
+       the amplifier's VSSA rail is joined to the network's tap at the right
+       end of the short units.
+     - The joining bar ended 5 nm from the step where the tap's 0.29 um
+       met1 meets the 0.26 um riser above it.
+     - The bar runs 0.25 um into the tap's met1.
+   * - Magic's capm.11 failed beside the IN via on the plates.
+     - The via's own 0.5 um met3 pad faced a CAPM 1.06 um away. Magic takes
+       any met3 edge that faces a CAPM within 1.34 um for unrelated metal,
+       even on the plate's own net.
+     - The via lands in the met3 that joins the plates, with no pad of its
+       own.
+   * - KLayout's capm.2b_a and Magic's capm.11 failed at the top of the FB
+       spine on the right of the plates.
+     - via2 and via3 pads were drawn there, where only met4 was needed.
+     - That end of the spine stays in met4.
+   * - The first joined core extracted 1.09 fF between FB and IN beyond the
+       six CF units.
+     - The FB runs lay in the 1.25 um gaps between plate rows, 0.46 um from
+       the plates. A trial with 2.5 um gaps gave 0.92 fF, and the rest is
+       the six top contacts.
+     - Each top is contacted at its outer edge and reached from an FB spine
+       on either side of the two columns, with met3 filling the gap between
+       the columns. FB to IN is 0.90 fF.
 
 6. Filter capacitors
 ====================

@@ -60,24 +60,32 @@ CLOSED      = {"lvtn": 190}
 
 
 class Drawing:
-    """Rectangles by layer in nm, written to a gdstk cell at the end."""
+    """Rectangles by layer in nm, written to a gdstk cell at the end.
+
+    Shapes are placed at origin, and mirrored about it in y when mirror is set.
+    """
 
     def __init__(self, name):
         self.name = name
         self.shapes = {layer: [] for layer in LAYER}
         self.labels = []
         self.origin = (0, 0)
+        self.mirror = False
+
+    def place(self, x0, y0, x1, y1):
+        ox, oy = self.origin
+        if self.mirror:
+            y0, y1 = -y1, -y0
+        return (x0 + ox, y0 + oy, x1 + ox, y1 + oy)
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
-        ox, oy = self.origin
-        self.shapes[layer].append((x0 + ox, y0 + oy, x1 + ox, y1 + oy))
+        self.shapes[layer].append(self.place(x0, y0, x1, y1))
         return (x0, y0, x1, y1)
 
     def label(self, layer, net, x0, y0, x1, y1):
-        ox, oy = self.origin
-        self.labels.append((layer, net, x0 + ox, y0 + oy, x1 + ox, y1 + oy))
+        self.labels.append((layer, net) + self.place(x0, y0, x1, y1))
 
     def cuts(self, layer, size, pitch, x0, y0, x1, y1):
         """Centred array of square cuts inside a box; at least one."""
@@ -1009,66 +1017,114 @@ def draw_krummenacher(d):
 # Core
 # -----------------------------------------------------------------------------
 
-MIM       = 1430      # cap_mim_m3_1 unit, 5 fF
-MIM_PITCH = 2960      # unit, plate margins and the bottom plate spacing
-FEEDBACK  = 20800     # Krummenacher network above the amplifier
+MIM         = 1430                    # cap_mim_m3_1 unit, 5 fF
+MIM_PITCH   = 2960                    # plates 1.25 um apart, each CAPM 1.39 um from the next
+FEEDBACK    = (-7285, -500)           # Krummenacher network, mirrored under the amplifier
+CORE        = (-7285, 35410, 20890)   # left, right and top edges
+
+# plate columns and rows beside the amplifier's input, FB spines either side
+PLATE_X     = (-5520, -5520 + MIM_PITCH)
+PLATE_Y     = tuple(row * MIM_PITCH for row in range(4))
+SPINE_X     = (-6950, 300)
+
+# AOUT and FB leave the left edge side by side, well above the plates
+AOUT_PORT_Y = 16000
+FB_PORT_Y   = 16700
 
 
-def mim(d, x, y):
-    """One unit on its own IN plate, contacted by a small met4 top plate."""
+def mim(d, x, y, contact):
+    """One unit on its own plate, its top contacted at one edge.
+
+    contact names the edge (left, right or top); returns the contact's centre.
+    """
     d.box("met3", x - 140, y - 140, x + MIM + 140, y + MIM + 140)
     d.box("capm", x, y, x + MIM, y + MIM)
-    centre = MIM // 2
-    d.box("via3", x + centre - 100, y + centre - 100, x + centre + 100, y + centre + 100)
-    d.box("met4", x + centre - 250, y + centre - 250, x + centre + 250, y + centre + 250)
+    cx = {"left": x + 240, "right": x + MIM - 240}.get(contact, x + MIM // 2)
+    cy = y + MIM - 240 if contact == "top" else y + MIM // 2
+    d.box("via3", cx - 100, cy - 100, cx + 100, cy + 100)
+    d.box("met4", cx - 165, cy - 165, cx + 165, cy + 165)
+    return cx, cy
 
 
-def draw_capacitors(d, fb, row):
-    """CF and CTEST next to the Krummenacher pair, on separate IN plates.
+def draw_capacitors(d, in_y):
+    """CF and CTEST left of the amplifier's input, each unit on its own CAPM.
 
-    The plates stand apart and the top plates are small, because Magic
-    counts every met4 edge over met3 as extra CF.
+    Every top is reached from the outside by a short met4 stub, so that no
+    met4 lies over the IN plates beyond the contacts, because Magic counts
+    every met4 edge over met3 as FB to IN.
     """
-    x0, y0 = 920, row + 2640
-    cf = [(i, 0) for i in range(4)] + [(0, 1), (1, 1)]
-    for i, j in cf + [(2, 1)]:
-        mim(d, x0 + i * MIM_PITCH, y0 + j * MIM_PITCH)
+    left, right = PLATE_X
 
-    # IN plates joined along their lower edges
-    for j, count in ((0, 4), (1, 3)):
-        y = y0 + j * MIM_PITCH - 140
-        d.box("met3", x0, y, x0 + (count - 1) * MIM_PITCH + MIM, y + 300)
-    d.box("met3", x0 - 140, y0, x0 + 160, y0 + MIM_PITCH)
+    # CF, two a row in the three lower rows, stubs out to the FB spines
+    for y in PLATE_Y[:3]:
+        cx, cy = mim(d, left, y, "left")
+        d.box("met4", SPINE_X[0], cy - 165, cx, cy + 165)
+        cx, cy = mim(d, right, y, "right")
+        d.box("met4", cx, cy - 165, SPINE_X[1], cy + 165)
 
-    # CF tops to FB, across the gaps between plates
-    centre = MIM // 2
-    d.box("met4", x0 + centre - 150, y0 + centre - 150, fb[0] + 150, y0 + centre + 150)
-    d.box("met4", x0 + centre - 150, y0 + MIM_PITCH + centre - 150,
-          x0 + MIM_PITCH + centre + 150, y0 + MIM_PITCH + centre + 150)
-    d.box("met4", x0 + centre - 150, y0 + centre, x0 + centre + 150, y0 + MIM_PITCH + centre)
-    d.box("met4", fb[0] - 250, fb[1] - 250, fb[0] + 250, y0 + centre + 150)
+    # CTEST alone in the top row, TP up to the top edge
+    cx, cy = mim(d, right, PLATE_Y[3], "top")
+    d.box("met4", cx - 165, cy, cx + 165, CORE[2])
+    d.label("met4", "TP", cx - 165, CORE[2] - 330, cx + 165, CORE[2])
 
-    tp = (x0 + 2 * MIM_PITCH + centre, y0 + MIM_PITCH + centre)
-    d.label("met4", "TP", tp[0] - 200, tp[1] - 200, tp[0] + 200, tp[1] + 200)
+    # IN plates joined by met3 filling the gap between the columns
+    # A narrower strap would leave met3 edges facing the CAPMs, which
+    # Magic takes for unrelated metal under 1.34 um (capm.11).
+    d.box("met3", left + MIM + 140, PLATE_Y[0] - 140, right - 140, PLATE_Y[3] + MIM + 140)
+    via_x = (left + MIM + right) // 2
+    d.box("via2", via_x - 100, in_y - 100, via_x + 100, in_y + 100)
+    d.box("met2", via_x - 185, in_y - 140, via_x + 185, in_y + 140)
+    m2(d, in_y, via_x, 100)
 
 
 def draw_core(d):
-    input_x, input_y = draw_csa(d)
-    d.origin = (0, FEEDBACK)
-    fb, row = draw_krummenacher(d)
-    draw_capacitors(d, fb, row)
-    d.origin = (0, 0)
+    _, input_y = draw_csa(d)
+    d.origin, d.mirror = FEEDBACK, True
+    (_, fb_y), _ = draw_krummenacher(d)
+    d.origin, d.mirror = (0, 0), False
+    draw_capacitors(d, input_y)
+    left, right, _ = CORE
+    fb_y = FEEDBACK[1] - fb_y
 
-    # IN from the input gate up to the sink stack and the plate
-    m2(d, input_y, 980 - 160, input_x)
-    via2(d, 980, input_y)
-    m3(d, 980, input_y - 250, FEEDBACK + 13300)
+    # IN from the amplifier's strap straight down to the pair's column
+    # The vias land on the network's side of the seam, clear of the VSSA
+    # rail. The riser is met3 to keep it away from the cascode columns that
+    # it passes over.
+    column_x = FEEDBACK[0] + 14725
+    stack(d, column_x, FEEDBACK[1] - 200)
+    via2(d, column_x, input_y)
+    m3(d, column_x, FEEDBACK[1] - 450, input_y + 250, width=300)
 
-    # supplies of the two halves, VSSA rail to rail and VDDA rail to rail
-    m1(d, 50300, 60, FEEDBACK + 350)
-    stack(d, 40000, 14105)
-    stack(d, 40000, FEEDBACK + row + 2605)
-    m3(d, 40000, 14105, FEEDBACK + row + 2605)
+    # FB up both sides of the plates and on to its port
+    # The spines leave the pair's strap without a via1, because the
+    # network's VSSA riser runs under the strap's end.
+    tops = (FB_PORT_Y, PLATE_Y[2] + MIM // 2)
+    for x, y in zip(SPINE_X, tops):
+        via2(d, x, fb_y)
+        via3(d, x, fb_y)
+        d.box("met4", x - 200, fb_y - 250, x + 200, y + 165)
+    via3(d, SPINE_X[0], FB_PORT_Y)
+    via2(d, SPINE_X[0], FB_PORT_Y)
+    m2(d, FB_PORT_Y, left, SPINE_X[0])
+    d.label("met2", "FB", left, FB_PORT_Y - 130, left + 260, FB_PORT_Y + 130)
+
+    # AOUT and IBCSA out to the edges of the core
+    m2(d, 12600, -530, 100)
+    d.box("met2", -530, 12470, -270, AOUT_PORT_Y + 130)
+    m2(d, AOUT_PORT_Y, left, -270)
+    d.label("met2", "AOUT", left, AOUT_PORT_Y - 130, left + 260, AOUT_PORT_Y + 130)
+    m2(d, 8400, 34200, right)
+    d.label("met2", "IBCSA", right - 260, 8270, right, 8530)
+
+    # VSSA, the amplifier's rail onto the tap at the right end of the short units
+    d.box("met1", 20560, FEEDBACK[1] - 600, 20850, 350)
+
+    # VDDA, the network's riser up the right edge to the amplifier's rail
+    vdda_y = FEEDBACK[1] - 2905
+    via1(d, 34220, vdda_y)
+    d.box("met1", 34090, vdda_y - 130, 35350, vdda_y + 130)
+    d.box("met1", 34850, vdda_y - 130, 35350, 20650)
+    d.box("met1", 34000, 20360, 35350, 20650)
 
 
 # -----------------------------------------------------------------------------
