@@ -9,6 +9,7 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 LISTED = 5                  # contributions printed as figures
 TABLE = 15                  # rows of the table in the log
 SUM_TOLERANCE = 0.01        # devices against the total, share of the total power
@@ -38,7 +39,14 @@ UNITS = {
     "xmr":        r"xmr",
     "xmu4_":      r"xmu4_",
     "xmu3_":      r"xmu3_",
+    "xinput":     r"xinput",
+    "xcascode":   r"xcascode",
+    "xhold":      r"xhold",
+    "xref":       r"xref",
+    "xfb":        r"xfb",
+    "xlevel":     r"xlevel",
 }
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.I)
 
 
 class NoiseError(ValueError):
@@ -103,6 +111,103 @@ def read_gain(path):
 
 
 # -----------------------------------------------------------------------------
+# Names of an extracted block
+# -----------------------------------------------------------------------------
+
+def read_subcircuits(text):
+    """{name: (ports, [(element, nodes, model, parameters)])} of every .subckt in a SPICE text."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword[0] == "x":
+            positional = [word for word in words if "=" not in word]
+            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            found[current][1].append((keyword, [node.lower() for node in positional[1:-1]],
+                                      positional[-1].lower(), parameters))
+    return found
+
+
+def flat_devices(subcircuits, name, prefix="", nets=None):
+    """(path, model, nodes, parameters) of every kit MOS under a subcircuit.
+
+    Inner nets take the names that the extraction gives them: the instance
+    path joined by underscores (xamplifier_cascode).
+    """
+    ports, elements = subcircuits[name]
+    nets = nets or {port: port for port in ports}
+    devices = []
+    for element, nodes, model, parameters in elements:
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model][0], mapped))
+            devices += flat_devices(subcircuits, model, prefix + element + "_", inner)
+        elif MOS.match(model):
+            devices.append((prefix.replace("_", ".") + element, model, mapped, parameters))
+    return devices
+
+
+def device_key(model, nodes, parameters):
+    """Model, drain and source as a pair, gate, body, W and L."""
+    try:
+        size = (round(float(parameters["w"]), 3), round(float(parameters["l"]), 3))
+    except (KeyError, ValueError):
+        raise NoiseError("a {} has no plain W and L".format(model))
+    if len(nodes) != 4:
+        raise NoiseError("a {} has {} nodes".format(model, len(nodes)))
+    drain, gate, source, body = nodes
+    return (model, frozenset((drain, source)), gate, body) + size
+
+
+def schematic_names(netlist_text, schematic_text):
+    """Schematic instance of every renumbered MOS of an extracted block, {element: path}.
+
+    A block whose devices keep their schematic names maps to nothing. Each
+    extracted device takes the schematic device of the same model, nets and
+    size; fingers of one device share a key and are handed out in turn.
+    """
+    extracted = read_subcircuits(netlist_text)
+    schematic = read_subcircuits(schematic_text)
+    names = {}
+    for block, (_, elements) in extracted.items():
+        if block not in schematic:
+            continue
+        devices = [element for element in elements if MOS.match(element[2])]
+        drawn = {path.rsplit(".", 1)[-1] for path, _, _, _ in flat_devices(schematic, block)}
+        if all(element in drawn for element, _, _, _ in devices):
+            continue
+        pool = {}
+        for path, model, nodes, parameters in flat_devices(schematic, block):
+            pool.setdefault(device_key(model, nodes, parameters), []).append(path)
+        for element, nodes, model, parameters in devices:
+            candidates = pool.get(device_key(model, nodes, parameters))
+            if candidates:
+                names[element] = candidates.pop(0)
+    return names
+
+
+def extracted_names(folder):
+    """Schematic names for the run's netlist, from its cells.spice and the project's cells."""
+    netlist = folder / "cells.spice"
+    if not netlist.exists():
+        return {}
+    schematic = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+    return schematic_names(netlist.read_text(), schematic)
+
+
+# -----------------------------------------------------------------------------
 # Contributions
 # -----------------------------------------------------------------------------
 
@@ -119,7 +224,15 @@ def instance_of(element):
     return element
 
 
-def contributions(vectors):
+def relabel(instance, names):
+    """An instance path with its renumbered last part replaced by the schematic's."""
+    path, _, last = instance.rpartition(".")
+    if last in names:
+        return (path + "." if path else "") + names[last]
+    return instance
+
+
+def contributions(vectors, names=None):
     """Per instance: total, white and 1/f noise power (V2), and the total (V rms).
 
     ngspice names an element's total 'onoise_total.ELEMENT' or
@@ -153,7 +266,7 @@ def contributions(vectors):
             continue
         total = entries[element] ** 2
         low = min(total, flicker.get(element, 0.0))
-        row = table.setdefault(instance_of(element), [0.0, 0.0, 0.0])
+        row = table.setdefault(relabel(instance_of(element), names or {}), [0.0, 0.0, 0.0])
         row[0] += total
         row[1] += total - low
         row[2] += low
@@ -196,7 +309,7 @@ def ranked(merged, volts_per_e):
 def report(folder, corner):
     vectors = read_ascii_raw(folder / "noise_totals.raw")
     volts_per_e = read_gain(folder / "gain.txt")
-    table, overall = contributions(vectors)
+    table, overall = contributions(vectors, extracted_names(folder))
     rows = ranked(merge_units(table), volts_per_e)
     if len(rows) < LISTED:
         raise NoiseError("only {} noisy devices".format(len(rows)))

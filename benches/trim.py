@@ -177,7 +177,6 @@ def deck_text(header, netlist, pdk):
         "Caepix trim search",
         ".include {}".format(header),
         ".include {}".format(netlist),
-        ".include {}".format(ROOT / "cells/csa_core.spice"),
         ".include {}".format(ROOT / "cells/pixel.spice"),
         ".include {}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice".format(pdk),
         ".include {}".format(ROOT / "benches/pixel_fixture.spice"),

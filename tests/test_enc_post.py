@@ -133,6 +133,40 @@ class Report(unittest.TestCase):
 
 class Names(unittest.TestCase):
 
+    def extracted(self):
+        return enc_post.schematic_names((CASES / "enc_extracted.spice").read_text(),
+                                        (CASES / "enc_schematic.spice").read_text())
+
+    def test_extracted_devices_take_schematic_names(self):
+        names = self.extracted()
+        self.assertEqual(names["x3"], "xamp.xload")
+        self.assertEqual(names["x5"], "xamp.xcas")
+        self.assertEqual(names["x1"], "xnet.xsink1")
+        self.assertEqual(names["x4"], "xnet.xsink2")
+
+    def test_fingers_share_out_their_names(self):
+        names = self.extracted()
+        self.assertEqual(sorted((names["x0"], names["x2"])), ["xamp.xinput1", "xamp.xinput2"])
+
+    def test_a_dummy_keeps_its_number(self):
+        self.assertNotIn("x7", self.extracted())
+
+    def test_schematic_netlist_maps_nothing(self):
+        schematic = (CASES / "enc_schematic.spice").read_text()
+        self.assertEqual(enc_post.schematic_names(schematic, schematic), {})
+
+    def test_relabelled_units_are_summed(self):
+        table = {enc_post.relabel("xpix.xcore." + element, self.extracted()): [1.0, 1.0, 0.0]
+                 for element in ("x0", "x2", "x3")}
+        merged = enc_post.merge_units(table)
+        self.assertEqual(merged["xpix.xcore.xamp.xinput*"][0], 2)
+        self.assertEqual(merged["xpix.xcore.xamp.xload"][0], 1)
+
+    def test_size_without_a_number_fails(self):
+        text = (CASES / "enc_extracted.spice").read_text().replace("w=3 l=0.5", "w=3u5 l=0.5")
+        with self.assertRaises(NoiseError):
+            enc_post.schematic_names(text, (CASES / "enc_schematic.spice").read_text())
+
     def test_instances(self):
         self.assertEqual(enc_post.instance_of("m.xpix.xcore.xinput.msky130_fd_pr__nfet_01v8"), "xpix.xcore.xinput")
         self.assertEqual(enc_post.instance_of("r.xpix.xshaper.xrf.rbody"), "xpix.xshaper.xrf")
