@@ -191,6 +191,35 @@ def largest_deviation(time, values, base, start, stop):
 
 
 # -----------------------------------------------------------------------------
+# Response to one photon
+# -----------------------------------------------------------------------------
+
+def photon_response(time, values, start, quiet=100e-9, span=500e-9):
+    """Baseline before a photon at start, and the time and height of its peak."""
+    base = mean(time, values, start - quiet, start - 5e-9)
+    peak_time, top = peak(time, values, start, start + span)
+    if top <= base:
+        raise MeasureError("no pulse after the photon at {:.3e} s".format(start))
+    return base, peak_time, top - base
+
+
+def tail(time, values, start, delay, watch):
+    """Residual and dip after one photon, each as a share of its peak.
+
+    The residual is the signed deviation of largest magnitude from delay
+    after the peak to the end of the run. The dip is the depth below the
+    baseline of the lowest point after the peak, or 0. The run must last at
+    least watch after the photon.
+    """
+    if time[-1] < start + watch:
+        raise MeasureError("run ends {:.3e} s after the photon, less than {:.3e} s".format(time[-1] - start, watch))
+    base, peak_time, height = photon_response(time, values, start)
+    residual = largest_deviation(time, values, base, peak_time + delay, time[-1])
+    lowest = min(window(time, values, peak_time, time[-1])) - base
+    return residual / height, max(0.0, -lowest) / height, height
+
+
+# -----------------------------------------------------------------------------
 # Linearity
 # -----------------------------------------------------------------------------
 

@@ -77,7 +77,7 @@ set aout_ramp = "$&aout_ramp"
 let peak_ramp = top_ramp - sh_ramp
 set peak_ramp = "$&peak_ramp"
 
-* operating point and leakage
+* operating point
 alterparam start = 1
 alterparam cal_on = 1
 reset
@@ -95,21 +95,25 @@ let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
 echo "startup_error_mv = $&startup_error_mv"
 let startup_aout_mv = ($aout_ramp - $aout_op) * 1e3
 echo "startup_aout_mv = $&startup_aout_mv"
-altermod sensor is=1e-15
-op
-set sh_0na = "$&v(xpix.sh)"
-let aout_shift_0na_mv = (v(xpix.aout) - $aout_op) * 1e3
-echo "aout_shift_0na_mv = $&aout_shift_0na_mv"
-altermod sensor is=5n
-op
-set sh_5na = "$&v(xpix.sh)"
-let aout_shift_5na_mv = (v(xpix.aout) - $aout_op) * 1e3
-echo "aout_shift_5na_mv = $&aout_shift_5na_mv"
-altermod sensor is=1n
 
-* calibration photon
+* The discriminator loads SH differently on either side of its threshold,
+* so the calibration runs with VTH at half the 2210 e- peak of a coarse run.
 save v(xpix.sh)
 let t_end = tcal + 1.5u
+tran 2n $&t_end
+let t_base = tcal - 10n
+let t_top = tcal + 500n
+meas tran base_pre find v(xpix.sh) at=$&t_base
+meas tran top_pre max v(xpix.sh) from=$&tcal to=$&t_top
+if top_pre <= base_pre
+  echo "pixel: no calibration peak"
+  quit 1
+end
+let vth_pre = (base_pre + top_pre) / 2
+set vth_pre = "$&vth_pre"
+alter vvth dc = $vth_pre
+
+* calibration photon
 tran 0.2n $&t_end
 let t_base = tcal - 10n
 let t_top = tcal + 500n
@@ -125,17 +129,15 @@ set peak_cal = "$&peak"
 echo "gain_uv_e = $&gain_uv_e"
 let vth_set = base + peak / 2
 let e_per_v = 2210 / peak
-let baseline_shift_0na_e = ($sh_0na - $sh_op) * e_per_v
-let baseline_shift_5na_e = ($sh_5na - $sh_op) * e_per_v
-echo "baseline_shift_0na_e = $&baseline_shift_0na_e"
-echo "baseline_shift_5na_e = $&baseline_shift_5na_e"
 echo "$&vth_set $&base $&e_per_v" > threshold.txt
 
 set vth_set = "$&vth_set"
 set e_per_v = "$&e_per_v"
 
-* The start-up photon ran on the coarse step of the start-up run, so it is
-* compared with the same photon on the same step from the operating point.
+* The start-up photon ran on the coarse step and at the fixture's threshold
+* of the start-up run, so it is compared with the same photon on the same
+* step and threshold from the operating point.
+alter vvth dc = 1.0
 tran 20n $&t_end
 let t_base = tcal - 10n
 let t_top = tcal + 500n
@@ -148,6 +150,7 @@ echo "startup_gain_pct = $&startup_gain_pct"
 alterparam cal_on = 0
 alterparam tp_on = 1
 reset
+alter vvth dc = $vth_pre
 save v(xpix.sh)
 tran 0.2n $&t_end
 let t_base = ttp - 10n

@@ -47,7 +47,7 @@ end
 echo "sha_quiescent_v = $&sha_op"
 
 * threshold at the baseline plus half of a 2210 e- peak, as in the pixel
-let threshold = v(SH) + 0.033
+let threshold = v(SH) + 0.032
 alter vvth dc = $&threshold
 
 * voltage run, then current run

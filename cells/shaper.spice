@@ -33,8 +33,8 @@ XRT5  replica_source VKRUM     VDDA            VDDA            sky130_fd_pr__pfe
 XRT6  replica_source VKRUM     VDDA            VDDA            sky130_fd_pr__pfet_01v8_lvt  W=1     L=4  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, IKRUM
 
 * mirror load
-XRD   replica_diode  replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=0.95  L=2  ad=0.2755 as=0.2755 pd=2.48 ps=2.48  $ mirror pole near 30 MHz
-XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=0.95  L=2  ad=0.2755 as=0.2755 pd=2.48 ps=2.48  $ matched to XRD
+XRD   replica_diode  replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=4     L=2  ad=1.16 as=1.16 pd=8.58 ps=8.58      $ low VGS for the servo tail's headroom, mirror pole near 9 MHz
+XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=4     L=2  ad=1.16 as=1.16 pd=8.58 ps=8.58      $ matched to XRD
 
 * -----------------------------------------------------------------------------
 * Offset servo
@@ -43,13 +43,12 @@ XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfe
 * The replica output reaches SUM through CC alone, so none of the replica's
 * DC current or offset reaches Rf. A weak pair senses the output against the
 * mirror diode and returns the offset current, which sets a high-pass near
-* 40 us on the replica path.
-XOA1  servo_a1       replica_diode  offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ three in series, low gm for a slow servo
-XOA2  servo_a2       replica_diode  servo_a1       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOA3  replica_diode  replica_diode  servo_a2       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOX1  servo_x1       replica_out    offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XOA
-XOX2  servo_x2       replica_out    servo_x1       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOX3  replica_out    replica_out    servo_x2       offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 10 us on the replica path. A slower servo needs a larger VSG, which would
+* push XOT out of saturation at ss_cold.
+XOA1  servo_a        replica_diode  offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.42/30 in two, low gm at a VSG that leaves XOT saturated
+XOA2  replica_diode  replica_diode  servo_a        offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOX1  servo_x        replica_out    offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XOA
+XOX2  replica_out    replica_out    servo_x        offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOT   offset_source  VKRUM          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, servo range of IKRUM
 XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=20 m=20                                            $ CC 4.5 pF, twenty 225 fF plates
 
@@ -58,8 +57,8 @@ XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.
 * -----------------------------------------------------------------------------
 
 XCD   IN    SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=70 m=70   $ Cd 350 fF, two units under 2k CF for the simulated zero
-XCF   SHFB  SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=6 m=6     $ Cf 30 fF, gain near 30 uV/e-
-XRF   SHFB  SUM   VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1071          $ Rf 1.07 MOhm, tauI 32 ns
+XCF   SHFB  SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=5 m=5     $ Cf 25 fF, gain centred near 28 uV/e-
+XRF   SHFB  SUM   VSSA  sky130_fd_pr__res_high_po  W=0.35  L=803.3         $ Rf 0.80 MOhm, tauI 20 ns from the noise split
 
 * -----------------------------------------------------------------------------
 * Amplifier
@@ -70,27 +69,32 @@ XSD   IBSH        IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0
 XST1  amp_tail    IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ tail unit
 XST2  amp_tail    IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ tail unit
 XST3  amp_tail    IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ tail unit
+XST4  amp_tail    IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ tail unit
+XST5  amp_tail    IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ tail unit
 
 * first stage, SUM inverting, baseline (IBL) non-inverting
-XSI1  amp_diode   SUM         amp_tail    VSSA  sky130_fd_pr__nfet_01v8      W=3     L=1  ad=0.87 as=0.87 pd=6.58 ps=6.58      $ gm/ID 19 at 1.5 uA
-XSI2  amp_first   IBL         amp_tail    VSSA  sky130_fd_pr__nfet_01v8      W=3     L=1  ad=0.87 as=0.87 pd=6.58 ps=6.58      $ matched to XSI1
-XSL1  amp_diode   amp_diode   VDDA        VDDA  sky130_fd_pr__pfet_01v8_lvt  W=1.1   L=1  ad=0.319 as=0.319 pd=2.78 ps=2.78    $ gm/ID 8, mirror pole above 100 MHz
-XSL2  amp_first   amp_diode   VDDA        VDDA  sky130_fd_pr__pfet_01v8_lvt  W=1.1   L=1  ad=0.319 as=0.319 pd=2.78 ps=2.78    $ matched to XSL1
+XSI1  amp_diode   SUM         amp_tail    VSSA  sky130_fd_pr__nfet_01v8      W=5     L=1  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ gm/ID 19 at 2.5 uA, series noise at SUM
+XSI2  amp_first   IBL         amp_tail    VSSA  sky130_fd_pr__nfet_01v8      W=5     L=1  ad=1.45 as=1.45 pd=10.58 ps=10.58    $ matched to XSI1
+XSL1  amp_diode   amp_diode   VDDA        VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2.5   L=1  ad=0.725 as=0.725 pd=5.58 ps=5.58    $ gm/ID 9, mirror pole near 100 MHz
+XSL2  amp_first   amp_diode   VDDA        VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2.5   L=1  ad=0.725 as=0.725 pd=5.58 ps=5.58    $ matched to XSL1
 
-* output stage, 4 uA
-XSO   SHA         amp_first   VDDA        VDDA  sky130_fd_pr__pfet_01v8_lvt  W=5.9   L=0.5  ad=1.711 as=1.711 pd=12.38 ps=12.38  $ gm/ID 12 at 4 uA, short for a small gate load
+* output stage, 5 uA
+* The sink carries the fall of SHA into Ro and Cf. At 4 uA it slewed at
+* ff_hot and left a dip of 4% of the peak 100 ns after 8000 e-.
+XSO   SHA         amp_first   VDDA        VDDA  sky130_fd_pr__pfet_01v8_lvt  W=4     L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58    $ gm/ID 10 at 5 uA, VSG keeps XSL2 saturated at ff_hot
 XSS1  SHA         IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ load unit
 XSS2  SHA         IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ load unit
 XSS3  SHA         IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ load unit
 XSS4  SHA         IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ load unit
+XSS5  SHA         IBSH        VSSA        VSSA  sky130_fd_pr__nfet_01v8      W=0.7   L=2  ad=0.203 as=0.203 pd=1.98 ps=1.98    $ load unit
 XCM   amp_first   SHA         sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=2 m=2                                           $ Miller 10 fF
 
 * -----------------------------------------------------------------------------
 * Second pole
 * -----------------------------------------------------------------------------
 
-XRO   SHA   SH    VSSA  sky130_fd_pr__res_high_po  W=0.35  L=99.3            $ Ro 100 kOhm
-XCO   SH    VSSA  sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=64 m=64  $ Co 320 fF, tauO 32 ns
+XRO   SHA   SH    VSSA  sky130_fd_pr__res_high_po  W=0.35  L=90              $ Ro 91 kOhm, high enough that the sink does not slew
+XCO   SH    VSSA  sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=32 m=32  $ Co 160 fF, tauO near 16 ns with the discriminator, peak up 10%
 
 * -----------------------------------------------------------------------------
 * Baseline reference
@@ -101,6 +105,6 @@ XCO   SH    VSSA  sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=64 m=64  $ Co
 * the diode's VGS and RBL's match alone.
 XBD   IBL            IBL            baseline_foot  VSSA  sky130_fd_pr__nfet_01v8  W=4   L=8   ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pin diode, 1 uA, large for matching
 XRBL  baseline_foot  VSSA           VSSA  sky130_fd_pr__res_high_po  W=0.69  L=529                                          $ RBL 250 kOhm, baseline near 1.0 V
-XCBL  VSSA           IBL            VSSA  VSSA  sky130_fd_pr__nfet_01v8  W=10    L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2  $ filter near 1.7 pF
+XCBL  VSSA           IBL            VSSA  VSSA  sky130_fd_pr__nfet_01v8  W=10    L=10  ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2  $ gate on the baseline keeps it inverted, 1.48 pF at ff_hot and more elsewhere
 
 .ends shaper

@@ -88,8 +88,8 @@ The failures below were met on the shaper alone and then in the pixel.
        the step about 1.5 us later, and the CC servo returns the replica's
        charge with 20 us.
      - CKRUM doubled to 5.8 pF, the servo pair made of three units in
-       series (about 40 us), and Cd trimmed to 70 units. The residual is
-       -0.35 to -0.58% over the corners.
+       series, and Cd trimmed to 70 units. The residual is -0.35 to -0.58%
+       over the corners.
    * - The residual reached -1.9% at ss_hot.
      - A one-plate CF and the 5 fF units of Cd spread differently over the
        capacitor corners, so Cd/CF moved by 7%.
@@ -104,6 +104,238 @@ The failures below were met on the shaper alone and then in the pixel.
    * - The shaper baseline was still 1.1 mV off 200 us after the ramp.
      - The CC servo settles with about 40 us.
      - The start-up run lasts 400 us, where the baseline is within 1 uV.
+   * - The offset servo's tail XOT sat in triode at ss_cold (VDS 22 mV
+       below VDSAT, 45 nA instead of 60 nA).
+     - Three 0.42/20 um units in series need a VSG near 0.98 V at 30 nA
+       and ss_cold, above a 0.65 V mirror node and below 1.7 V.
+     - Servo stacks of 0.42/20 and 0.42/10 um, and a 4/2 um mirror load
+       30 mV lower. XOT keeps 115 mV at ss_cold (``servo_headroom``) and
+       322 mV or more over 30 samples at tt.
+   * - The servo was noted as settling in about 40 us. The replica output
+       returns with 12.5 us after 8000 e- (``tail`` at tt, first cut).
+     - The three-unit stack has a gm near 0.36 uS against CC of 4.5 pF.
+     - No change of CC. The dip it leaves is near e tauI / tauservo of the
+       peak, so the shorter tauI keeps it at 28 to 45 e- with a servo of
+       about 10 us.
+   * - Gain of 17.9 (ss_cold) to 27.4 uV/e- (ff_cold) once every photon
+       carried its stated charge.
+     - Cf of 30 fF had been sized with photons of 1.25 times their charge.
+     - Cf of five units, and tauO near 0.8 tauI, which lifts the peak by
+       about 10% over equal time constants. The gain is 23.7 (ss_hot) to
+       34.3 uV/e- (ff_cold) in ``pixel``.
+   * - ENC of 200 e- rms at tt, 57 e- of it from the shaper's input pair
+       and 50 e- from the replica mirror.
+     - The pair's white noise at SUM at 1.5 uA a side, the mirror's
+       current noise into SUM, and a 32 ns shaping time where parallel
+       noise dominates.
+     - The first stage runs at 2.5 uA a side and tauI is 20 ns (section
+       2.1). ENC is 178 e- rms at tt in ``enc``.
+   * - A dip of 4% of the peak 100 ns after 8000 e- at ff_hot, once tauO
+       was shortened (``tail``).
+     - The 4 uA sink of the output stage slewed while SHA fell, with Co
+       fed through 50 kOhm.
+     - Co of 32 units behind Ro of 91 kOhm and a 5 uA sink. The dip is
+       0.3% at ff_hot.
+   * - XSL2 had 44 mV above VDSAT at ff_hot.
+     - The output device's VSG, which sets XSL2's VSD, fell to 0.30 V.
+     - XSO at 4/0.5 um and 5 uA, XSL at 2.5/1 um. XSL2 keeps 139 mV.
+   * - The gain depended on the fixture's threshold by up to 4.8% at
+       ss_cold: 23.26 uV/e- with VTH 50 mV below the baseline, 24.38 with
+       the discriminator idle.
+     - The discriminator's input capacitance changes with its state, and
+       SH carries only 160 fF of Co.
+     - ``pixel``, ``tail`` and ``leakage`` measure the 2210 e- gain with VTH
+       at half its peak, taken from a coarse first run.
+   * - Over 30 mismatch samples at ss_cold the residual spreads from -0.94
+       to +1.01% (outside CI, an interrupted ``tail`` run with
+       ``--samples 30`` at every corner). At tt it spreads from -0.53 to
+       +0.58%.
+     - The spread sits within 0.5 us of the photon and follows the core's
+       return time: AOUT's 1/e time is 185 ns in the +1.01% sample against
+       171 ns nominal. A 4% mirror error, one replica unit 24% wider, XFB
+       5% wider or one more unit of Cd each move the tail by less than
+       30 e-.
+     - Not fixed. ``tail_residual_mismatch`` holds tt. The single-unit
+       Krummenacher tail and pair set tauF, while the replica averages six
+       tail copies.
+
+2.1 Shaping time
+----------------
+
+Parallel noise dominates the ENC, so tauI was shortened until the series
+noise of the input device and of the shaper's input pair caught up with
+it. The table below gives runs of the ``enc`` deck, outside CI, on copies
+of the shaper with the 2.5 uA
+first stage and Co of 64 units, and the final shaper. Below 20 ns the
+ENC gains little, while the gain loses more to the charge amplifier's rise
+and the drawn core's input capacitance will add series noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tauI, tauO (ns)
+     - ENC at tt (e- rms)
+     - ENC at ss_hot (e- rms)
+   * - 32, 32 (first cut)
+     - 200
+     - 234
+   * - 24, 21
+     - 183
+     - 211
+   * - 21, 18
+     - 180
+     - 206
+   * - 18, 16
+     - 177
+     - 202
+   * - 20, 16 (final)
+     - 178
+     - 204
+
+2.2 Filter capacitor
+--------------------
+
+The baseline filter XCBL is the shaper's only MOS capacitor. Its gate sits
+on the baseline near 1 V and its drain, source and body on VSSA, so it is
+inverted at every corner. Its Cgg at the operating point of the pixel,
+from an operating-point run of the pixel outside CI, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - XCBL, two 10/10 um NMOS (pF)
+     - 1.50
+     - 1.52
+     - 1.50
+     - 1.51
+     - 1.48
+
+2.3 Saturation margins
+----------------------
+
+The table gives VDS above VDSAT at the operating point of the pixel with
+1 nA of leakage, in mV, from ngspice's vds and vdsat of each device in the
+same run. The
+source-end units XOA1 and XOX1 of the diode-connected servo stacks run in
+triode by design and are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - XRA, replica pair on AOUT
+     - 826
+     - 731
+     - 723
+     - 931
+     - 915
+   * - XRB, replica pair on VREF
+     - 863
+     - 755
+     - 787
+     - 949
+     - 971
+   * - XRT, replica tail
+     - 214
+     - 190
+     - 221
+     - 200
+     - 241
+   * - XRD, mirror diode
+     - 478
+     - 542
+     - 450
+     - 511
+     - 419
+   * - XRM, mirror output
+     - 443
+     - 520
+     - 390
+     - 494
+     - 366
+   * - XOA2, servo stack
+     - 463
+     - 650
+     - 479
+     - 462
+     - 277
+   * - XOX2, servo stack
+     - 472
+     - 656
+     - 495
+     - 466
+     - 291
+   * - XOT, servo tail
+     - 404
+     - 115
+     - 286
+     - 509
+     - 694
+   * - XST, amplifier tail
+     - 131
+     - 163
+     - 147
+     - 112
+     - 98
+   * - XSI1, input on SUM
+     - 821
+     - 556
+     - 649
+     - 987
+     - 1080
+   * - XSI2, input on IBL
+     - 918
+     - 630
+     - 740
+     - 1089
+     - 1203
+   * - XSL1, load diode
+     - 438
+     - 625
+     - 445
+     - 441
+     - 260
+   * - XSL2, load
+     - 341
+     - 551
+     - 354
+     - 339
+     - 139
+   * - XSO, output device
+     - 675
+     - 528
+     - 515
+     - 835
+     - 825
+   * - XSS, output sink
+     - 824
+     - 910
+     - 844
+     - 807
+     - 742
+   * - XSD, IBSH pin diode
+     - 561
+     - 626
+     - 545
+     - 584
+     - 503
+   * - XBD, IBL pin diode
+     - 586
+     - 649
+     - 572
+     - 604
+     - 527
 
 3. Discriminator and trim DAC
 =============================
@@ -160,3 +392,12 @@ The failures below were met on the block benches ``discriminator`` and
    * - The first noise run saved no noise vectors.
      - A ``save`` for the gain transient also limited the noise analysis.
      - The saves are cleared before ``noise``.
+   * - The leakage rows read 0 e- at 0 and 5 nA.
+     - They compared operating points of a chain whose replica reaches SUM
+       through CC, which no DC shift can cross.
+     - Bench ``leakage``: the 2210 e- gain and the 8000 e- residual in
+       transient at 0, 1 and 5 nA.
+   * - The undershoot read 30 to 124 e- 1 us after 8000 e-, while the dip
+       deepens until about 1.3 us and lasts beyond 12 us.
+     - The window ended at the next photon of the pixel train.
+     - Bench ``tail``: a lone 8000 e- photon watched for 12 us.

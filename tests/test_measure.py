@@ -184,24 +184,22 @@ class PixelTrain(unittest.TestCase):
                 level -= 5.34e-6 * charge * math.exp(-(moment - start) / 160e-9)
         return level
 
-    def shaper(self, moment, tail):
+    def shaper(self, moment):
         import math
         level = 1.0
-        for index, (start, charge) in enumerate(self.photons):
+        for start, charge in self.photons:
             if moment > start:
                 delay = (moment - start) / 32e-9
                 level += 30e-6 * charge * delay * math.exp(1 - delay)
-                if index == 2 and tail:
-                    level += tail * 30e-6 * charge * math.exp(-(moment - start) / 150e-9)
         return level
 
-    def run_case(self, tail=0.0, drop=None):
+    def run_case(self, drop=None):
         folder = Path(self.tmp.name)
         vth = 1.0 + 30e-6 * 1105
         lines = ["time v(vdda) v(hit) v(xpix.sh) v(xpix.aout)"]
         for index in range(7500 * 2):
             moment = index * 0.5e-9
-            sh = self.shaper(moment, tail)
+            sh = self.shaper(moment)
             hit = 1.8 if sh > vth else 0.0
             if drop is not None and drop[0] <= moment < drop[1]:
                 hit = 0.0
@@ -223,21 +221,8 @@ class PixelTrain(unittest.TestCase):
         self.assertEqual(result["pair_miscounts"], 0)
         # CR-RC above 0.5 of its peak: t/tau from 0.232 to 2.678, so 2.446 tau
         self.assertAlmostEqual(result["tot_ns"], 2.446 * 32, delta=1.5)
-        self.assertLess(abs(result["residual_pct"]), 0.2)
-        self.assertLess(result["undershoot_e"], 1)
         self.assertAlmostEqual(result["return_2210_ns"], 160, delta=1)
         self.assertAlmostEqual(result["return_8000_ns"], 160, delta=1)
-
-    def test_undershoot_reads_negative(self):
-        result = self.run_case(tail=-0.1)
-        self.assertLess(result["residual_pct"], -0.5)
-        # 10% of 8000 e- decaying with 150 ns, against the CR-RC remainder: about 94 e- deep
-        self.assertGreater(result["undershoot_e"], 70)
-        self.assertLess(result["undershoot_e"], 120)
-
-    def test_overshoot_reads_positive(self):
-        result = self.run_case(tail=0.1)
-        self.assertGreater(result["residual_pct"], 0.5)
 
     def test_missed_photon_is_counted(self):
         result = self.run_case(drop=(3.9e-6, 4.5e-6))

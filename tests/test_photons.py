@@ -185,6 +185,15 @@ class ReadBack(unittest.TestCase):
                                  param_lines(deck), {"qinj": charge})
             self.assertCharges(measured, [charge])
 
+    def test_tail_and_leakage_photons(self):
+        for name in ("tail", "leakage"):
+            deck = (ROOT / "benches/{}.sp".format(name)).read_text()
+            tphoton = plain_params(deck)["tphoton"]
+            for charge in (2210, 8000):
+                measured = read_back(photon_sources(deck), windows_after([tphoton]), tphoton + 0.1e-6,
+                                     param_lines(deck), {"qphoton": charge})
+                self.assertCharges(measured, [charge])
+
     def test_trim_search(self):
         source = [line for line in trim.deck_text("header", "netlist", "pdk").splitlines() if line.startswith("Iinj")]
         self.assertEqual(len(source), 1)

@@ -35,16 +35,16 @@ on the commit that carries this table.
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Miscounts of the photon train | 0 | 0 | every corner | schematic |
-| Analog power | at most 110 uW at tt | 91.4 uW | tt | schematic |
-| Charge gain at the shaper peak | 20 to 40 uV/e- | 22.4 to 34.3 uV/e- | ss_cold, ff_cold | schematic |
-| Time over a half-energy threshold | at most 200 ns | 114.5 ns | ss_hot | schematic |
-| ENC | at most 250 e- rms | 191 e- rms | ss_hot | schematic |
-| Charge amplifier phase margin | at least 55 deg | 96.8 deg | ss_cold | schematic |
-| Shaper phase margin | at least 55 deg | 84.6 deg | ff_cold | schematic |
-| Threshold dispersion after trim, 30 samples | at most 40 e- rms | 17.3 e- rms | tt | schematic |
-| Threshold dispersion at the middle code | printed | 208 e- rms | tt | schematic |
-| Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.41% | ff_hot | schematic |
-| ENC (stretch) | at most 180 e- rms at tt | 162 e- rms | tt | schematic |
+| Analog power | at most 110 uW at tt | 96.4 uW | tt | schematic |
+| Charge gain at the shaper peak | 20 to 40 uV/e- | 23.7 to 34.3 uV/e- | ss_hot, ff_cold | schematic |
+| Time over a half-energy threshold | at most 200 ns | 68.6 ns | ss_hot | schematic |
+| ENC | at most 250 e- rms | 204 e- rms | ss_hot | schematic |
+| Charge amplifier phase margin | at least 55 deg | 96.2 deg | ss_cold | schematic |
+| Shaper phase margin | at least 55 deg | 70.6 deg | ff_cold | schematic |
+| Threshold dispersion after trim, 30 samples | at most 40 e- rms | 11.9 e- rms | tt | schematic |
+| Threshold dispersion at the middle code | printed | 204 e- rms | tt | schematic |
+| Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.32% | ff_hot | schematic |
+| ENC (stretch) | at most 180 e- rms at tt | 178 e- rms | tt | schematic |
 | Model peak against transistors | at most 5% | no model yet | | |
 | Rate at 10% count loss | at least 0.5 Mcps | no model yet | | |
 
