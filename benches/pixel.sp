@@ -89,7 +89,6 @@ echo "sum_v = $&v(xpix.sum)"
 echo "sh_v = $&v(xpix.sh)"
 echo "vkrum_v = $&v(xpix.vkrum)"
 echo "vref_v = $&v(xpix.vref)"
-echo "cascode_v = $&v(xpix.xcore.xamplifier.cascode)"
 set aout_op = "$&v(xpix.aout)"
 let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
 echo "startup_error_mv = $&startup_error_mv"

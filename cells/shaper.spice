@@ -9,20 +9,32 @@
 * -----------------------------------------------------------------------------
 
 * pair, A side on IN, wells on the common source
-XRA1  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRA2  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRA3  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRA4  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRA5  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRA6  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRA1  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit, twelve a side at 15 nA each, as in the pair
+XRA2  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA3  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA4  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA5  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA6  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA7  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA8  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA9  replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA10 replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA11 replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRA12 replica_diode  IN        replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pair, B side on the Krummenacher VREF
-XRB1  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB2  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB3  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB4  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB5  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
-XRB6  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ Krummenacher unit
+XRB1  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XRA
+XRB2  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB3  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB4  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB5  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB6  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB7  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB8  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB9  replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB10 replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB11 replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRB12 replica_out    VREF      replica_source  replica_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=4  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail, six copies of the VKRUM diode
 XRT1  replica_source VKRUM     VDDA            VDDA            sky130_fd_pr__pfet_01v8_lvt  W=1     L=4  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, IKRUM

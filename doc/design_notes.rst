@@ -554,7 +554,7 @@ bench with the extracted core in place of its schematic.
 The filter capacitors of the core are biased into inversion or made of MIM,
 so that they hold their value at every corner. The table gives the gate
 capacitance of each at the operating point of the whole pixel, in pF, from
-``signoff sim signoff/caepix.toml filter_caps --corner
+``signoff sim benches/crossings.toml filter_caps --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`` on the schematic. The two
 first-cut devices at the bottom were read the same way from the first-cut
 cells.

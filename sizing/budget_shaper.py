@@ -9,7 +9,7 @@ CELL = "shaper"
 DEVICES = [
     # replica transconductor
     Device(CELL, "XRA*", "pfet_01v8_lvt", length=4, width=0.42,
-           reason="Krummenacher unit, six a side, so Gm = 12/RF from the same bin"),
+           reason="Krummenacher unit, twelve a side at six times the pair's current, so Gm = 12/RF"),
     Device(CELL, "XRB*", "pfet_01v8_lvt", length=4, width=0.42,
            reason="Krummenacher unit, matched to XRA"),
     Device(CELL, "XRT*", "pfet_01v8_lvt", length=4, width=1,
