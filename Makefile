@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/caepix.toml
 CORNER  ?= tt
 CROSSINGS := ss_cold_typical_passives,ff_hot_low_supply,ss_low_passives,ff_high_passives
-CROSSING_BENCHES := csa_loop shaper_loop discriminator trim_dac
+CROSSING_BENCHES := csa_loop shaper_loop tail discriminator trim_dac
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -49,7 +49,7 @@ pixel:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) > build/crossings/$$bench.log 2>&1 || status=1; \
