@@ -20,12 +20,26 @@ Ical    0  IN  pwl(0 0 {tcal} 0 {tcal+edge} {2210*icharge} {tcal+edge+width} {22
 .control
 set num_threads=1
 
-* charge gain from a 2210 e- photon
+* threshold at half of a first 2210 e- peak
+* The discriminator's input capacitance loads SH and changes with its state,
+* so the gain and the noise are taken with VTH where the pixel runs.
 save v(xpix.sh)
 let t_end = tcal + 1u
-tran 0.2n $&t_end
 let t_base = tcal - 10n
 let t_top = tcal + 500n
+tran 0.2n $&t_end
+meas tran base_pre find v(xpix.sh) at=$&t_base
+meas tran top_pre max v(xpix.sh) from=$&tcal to=$&t_top
+if top_pre <= base_pre
+  echo "enc: no shaper pulse"
+  quit 1
+end
+let threshold = (base_pre + top_pre) / 2
+set threshold = "$&threshold"
+
+* charge gain from a 2210 e- photon
+alter vvth dc = $threshold
+tran 0.2n $&t_end
 meas tran base find v(xpix.sh) at=$&t_base
 meas tran top max v(xpix.sh) from=$&tcal to=$&t_top
 let volts_per_e = (top - base) / 2210
@@ -42,7 +56,7 @@ set volts_per_e = "$&volts_per_e"
 delete all
 alter vtp acmag=1
 noise v(xpix.sh) vtp dec 20 100 1g 1
-setplot noise2
+* the integrated noise is the current plot after the analysis
 let enc_e = onoise_total / $volts_per_e
 echo "noise_uv = $&onoise_total"
 echo "enc_e = $&enc_e"
