@@ -441,7 +441,7 @@ The failures below were met while the core was drawn by ``make layout``.
 They were shown by ``signoff run`` with ``--only drc,lvs`` and by
 ``signoff extract`` on scratch configurations of the amplifier, the
 Krummenacher network and the core, and by ``signoff sim`` of the ``enc``
-bench with the extracted core in place of its schematic.
+and ``tail`` benches with the extracted core in place of its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -547,6 +547,25 @@ bench with the extracted core in place of its schematic.
      - Each top is contacted at its outer edge and reached from an FB spine
        on either side of the two columns, with met3 filling the gap between
        the columns. FB to IN is 0.90 fF.
+   * - On the extracted core the ``tail`` bench at tt gave a residual of
+       -1.15% and an undershoot of 133 e-, against -0.40% and 32 e- on the
+       schematic core.
+     - 13.9 fF of wiring on the pair's common source, which the shaper's
+       replica does not see: 7.2 fF to VSSA, 2.6 fF to leak, 1.9 fF to FB
+       and 1.8 fF to VREF. The shorted dummies had gate, drain and source on
+       leak and their body on common. The gate heads, the well tap and the
+       FB strap lay in a well 1.8 um tall, and the short units' leak heads
+       stood 0.21 um below it.
+     - Each dummy is a 1 um gate on its own diffusion with every terminal on
+       common. A li strap under the row joins the common columns to the
+       dummies and to an n-tap at each end, so the well is 0.96 um tall and
+       the heads stand outside it. The short units moved down 0.48 um, and
+       leak reaches their heads from a riser left of the well. Common
+       carries 7.6 fF, and the bench gives -0.41% and 33 e-.
+   * - KLayout psdm.1 between the p-tap at the right end of the short units
+       and the amplifier's rail, once the short units moved down.
+     - The two implants stood 20 nm apart.
+     - psdm is drawn across the gap.
 
 6. Filter capacitors
 ====================

@@ -655,34 +655,44 @@ def m2_up(d, x, y0, y1):
     d.box("met2", x - WIRE // 2, y0, x + WIRE // 2, y1)
 
 
-def pair_row(d, x, y):
-    """Krummenacher pair as BAAB between shorted dummies, every head above.
+PAIR_DUMMY = 1000     # dummy gate length
+PAIR_BREAK = 270      # diffusion spacing at either end of the pair
+PAIR_FOOT  = 130      # poly past diffusion on the side without heads
+PAIR_STRAP = 30       # gap from the poly ends to the common strap
+PAIR_WELL  = 360      # well below the diffusion, strap included
 
-    IN is the one drain column in the middle, so the dummies sit on leak,
-    whose capacitance does not matter. The outer columns carry only li.
+
+def pair_row(d, x, y):
+    """Krummenacher pair as BAAB in the well of its common source, heads above.
+
+    IN is the one drain column in the middle. A shorted dummy on common stands
+    on its own diffusion at each end, with an n-tap beyond it, and a li strap
+    under the row joins the pair's common columns to the dummies and the taps.
+    The well covers only the diffusions and the strap, so the gate heads stand
+    outside it. Returns the pins and the right tap as (x0, y0, x1, y1).
     """
     width, length = 420, 4000
-    nets = ["leak", "leak", "common", "IN", "common", "leak", "leak"]
-    gate_nets = ["leak", "FB", "VREF", "VREF", "FB", "leak"]
+    nets = ["leak", "common", "IN", "common", "leak"]
+    gate_nets = ["FB", "VREF", "VREF", "FB"]
     pitch = SD_CONTACT + length
     top = y + width
     end = x + len(nets) * SD_CONTACT + len(gate_nets) * length
+    h0, h1 = top + GATE_EXT, top + GATE_EXT + HEAD
+    strap0, strap1 = y - PAIR_FOOT - PAIR_STRAP - 170, y - PAIR_FOOT - PAIR_STRAP
     d.box("diff", x, y, end, top)
-    d.box("psdm", x - IMPLANT, y - IMPLANT, end + IMPLANT, top + IMPLANT)
-    d.box("lvtn", x - LVT, y - LVT, end + LVT, top + LVT)
 
     pins = Strip()
     for index, net in enumerate(nets):
         xc = x + SD_CONTACT // 2 + index * pitch
-        metal = net == "IN" or (net == "leak" and index not in (0, len(nets) - 1))
-        pins.columns.append((net,) + contact(d, xc, y, top, metal=metal))
+        pins.columns.append((net,) + contact(d, xc, y, top, metal=net != "common"))
+        if net == "common":
+            li_tie(d, xc, strap0, y + 45)
 
     # gates, one head bar for each run of a gate net
-    h0, h1 = top + GATE_EXT, top + GATE_EXT + HEAD
     for index in range(len(gate_nets)):
         g0 = x + SD_CONTACT + index * pitch
         pins.gates.append((g0, g0 + length))
-        d.box("poly", g0, y - GATE_EXT, g0 + length, h1)
+        d.box("poly", g0, y - PAIR_FOOT, g0 + length, h1)
     start = 0
     for index in range(1, len(gate_nets) + 1):
         if index < len(gate_nets) and gate_nets[index] == gate_nets[start]:
@@ -693,13 +703,35 @@ def pair_row(d, x, y):
         pins.heads.append((bar0, bar1, (h0 + h1) // 2))
         start = index
 
-    # dummy ends
-    for outer, inner in ((0, 1), (-1, -2)):
-        xs = [pins.columns[outer][1], pins.columns[inner][1]]
+    # dummies and taps, every terminal on common
+    # The dummies only give the outer gates a poly neighbour, since the break
+    # already ends the pair's diffusion at the leak columns, and a short gate
+    # keeps the well short.
+    span = 2 * SD_CONTACT + PAIR_DUMMY
+    left = x - PAIR_BREAK - span
+    right = end + PAIR_BREAK
+    taps = []
+    for x0 in (left, right):
+        d.box("diff", x0, y, x0 + span, top)
+        xs = [x0 + SD_CONTACT // 2, x0 + span - SD_CONTACT // 2]
         for xc in xs:
-            li_tie(d, xc, y + 45, h1 - 80)
-        d.box("li", min(xs) - 85, h0 + 80, max(xs) + 85, h1 - 80)
-    return pins
+            contact(d, xc, y, top, metal=False)
+            li_tie(d, xc, strap0, h1 - 80)
+        g0 = x0 + SD_CONTACT
+        d.box("poly", g0, y - PAIR_FOOT, g0 + PAIR_DUMMY, h1)
+        _head_contacts(d, g0, g0 + PAIR_DUMMY, h0, h1)
+        d.box("li", xs[0] - 85, h0 + 80, xs[1] + 85, h1 - 80)
+    for x0 in (left - PAIR_BREAK - 410, right + span + PAIR_BREAK):
+        tap(d, "n", x0, y - 180, x0 + 410, top, metal=False)
+        li_tie(d, x0 + 205, strap0, y)
+        taps.append((x0, y - 180, x0 + 410, top))
+
+    # strap, implants and well
+    d.box("li", taps[0][0] + 120, strap0, taps[1][2] - 120, strap1)
+    d.box("psdm", left - IMPLANT, y - IMPLANT, right + span + IMPLANT, top + IMPLANT)
+    d.box("lvtn", left - LVT, y - LVT, right + span + LVT, top + LVT)
+    d.box("nwell", taps[0][0] - 180, y - PAIR_WELL, taps[1][2] + 180, top + 180)
+    return pins, taps[1]
 
 
 def stack_rows(d, x, y, pitch, kind, width, length, chain, flip=False):
@@ -752,13 +784,16 @@ def draw_krummenacher(d):
     rows_half = rows_x + 20990
     rows_end = rows_x + 41710
     centre = rows_x + 13920           # IN column of the pair and the sink
-    pair_x = centre - 13260
+    pair_x = centre - 8900            # left end of the pair's diffusion
     vssa_x, fb_x = rows_x - 475, rows_x - 680
+    leak_x = rows_x + 1195
     vref_x, ikrum_x = rows_x + 15420, rows_x + 28500
     vdda_x, vkrum_x = rows_x + 40700, rows_x + 41200
 
     # rows of the floorplan
-    short_y, pair_y = 250, 1650
+    # The short units stand as low as the amplifier's rail allows, because
+    # the fringe of their leak heads reaches the pair's well above them.
+    short_y, pair_y = -230, 1650
     tap1_y, long_y = 3420, 4130
     tap2_y, ckrum_y = 9780, 10860
     tap3_y, mirror_y = 31130, 31840
@@ -782,18 +817,7 @@ def draw_krummenacher(d):
     tap(d, "p", centre + 13060, short_y, centre + 13470, short_y + 500)
 
     # Krummenacher pair in the well of its common source
-    # The dummy gates reach down to the short stacks' head bar, which gives
-    # that bar its leak connection.
-    pair = pair_row(d, pair_x, pair_y)
-    bar_top = sink_short.heads[0][2] + HEAD // 2
-    for index in (0, -1):
-        g0, g1 = pair.gates[index]
-        d.box("poly", g0, bar_top - 160, g1, pair_y - GATE_EXT)
-    tap(d, "n", pair_x, pair_y + 1050, pair_x + 26520, pair_y + 1460, metal=False)
-    d.box("nwell", pair_x - 180, pair_y - 180, pair_x + 26700, pair_y + 1640)
-    for net, x, y0, y1 in pair.columns:
-        if net == "common":
-            li_tie(d, x, pair_y + 45, pair_y + 1340)
+    pair, pair_tap = pair_row(d, pair_x, pair_y)
 
     # IN, straight from the pair to the sink and on to the edge
     x, y0, y1 = column(pair, "IN")
@@ -801,8 +825,8 @@ def draw_krummenacher(d):
     d.label("met1", "IN", x - 130, 0, x + 130, 260)
 
     # FB heads joined in met2 and out at the left edge
-    fb_y = pair.heads[1][2]
-    for index in (1, 3):
+    fb_y = pair.heads[0][2]
+    for index in (0, 2):
         x, y = gate_pin(d, pair, (pair.heads[index][0] + pair.heads[index][1]) // 2, index)
         via1(d, x, y)
     m2(d, fb_y, fb_x, x + 160)
@@ -816,22 +840,23 @@ def draw_krummenacher(d):
     tap(d, "n", centre + 24240, pair_y, centre + 24650, pair_y + 1000)
     d.box("nwell", centre + 14710, pair_y - 180, centre + 24830, pair_y + 1180)
 
-    # common from the pair's tap to the tail
-    common_y = pair_y + 1255
-    mcon_pad(d, centre + 11580, common_y)
-    via1(d, centre + 11580, common_y)
+    # common from the pair's right tap to the tail
+    common_y = pair_y + 120
+    tap_x = (pair_tap[0] + pair_tap[2]) // 2
+    mcon_pad(d, tap_x, common_y)
+    via1(d, tap_x, common_y)
     x, y0, y1 = column(tail, "common")
     via1(d, x, common_y)
-    m1(d, x, y0, common_y)
-    m2(d, common_y, centre + 11420, x + 160)
+    m2(d, common_y, tap_x - 160, x + 160)
 
     # VDDA and VKRUM of the tail out to the channel
+    supply_y = pair_y + 1255
     x, y0, y1 = column(tail, "VDDA")
-    m1(d, x, y0, common_y + 160)
-    via1(d, x, common_y)
-    m1(d, centre + 24445, pair_y + 500, common_y + 160)
-    via1(d, centre + 24445, common_y)
-    m2(d, common_y, x - 160, vdda_x + 160)
+    m1(d, x, y0, supply_y + 160)
+    via1(d, x, supply_y)
+    m1(d, centre + 24445, pair_y + 500, supply_y + 160)
+    via1(d, centre + 24445, supply_y)
+    m2(d, supply_y, x - 160, vdda_x + 160)
     x, y = gate_pin(d, tail, centre + 21600)
     via1(d, x, y)
     m2(d, y, x - 160, vkrum_x + 160)
@@ -875,13 +900,18 @@ def draw_krummenacher(d):
     # CKRUM, two 20/20 units headed below
     ckrum = strip(d, rows_x, ckrum_y, "n", 20000, [20000, 20000], ["VSSA"] * 3, head="bottom")
 
-    # leak from the pair's inner leak columns through every head bar
-    for net, x, y0, y1 in pair.columns[1:-1]:
+    # leak from the pair's leak columns through every head bar
+    for net, x, y0, y1 in pair.columns:
         if net != "leak":
             continue
         gate_pads(d, diode_long if x < rows_half else sink_long, x)
         _, y = gate_pin(d, ckrum, x)
         m1(d, x, y0, y)
+
+    # leak down to the short units' heads, left of the pair's well
+    _, y0 = gate_pin(d, diode_short, leak_x)
+    _, y1 = gate_pin(d, diode_long[0], leak_x)
+    m1(d, leak_x, y0, y1)
 
     # substrate tap over CKRUM
     tap(d, "p", rows_x - 680, tap3_y, rows_end, tap3_y + 410, metal=False)
@@ -956,7 +986,7 @@ def draw_krummenacher(d):
     m1(d, lower[0], lower[1], upper[2])
 
     # VREF from the pair up to its stack
-    x, y = gate_pin(d, pair, vref_x, 2)
+    x, y = gate_pin(d, pair, vref_x, 1)
     m1(d, vref_x, y - 160, top_tap_y + 700)
     d.label("met1", "VREF", vref_x - 130, top_tap_y + 440, vref_x + 130, top_tap_y + 700)
     _, y = gate_pin(d, hold, rows_x + 14200)
@@ -981,7 +1011,7 @@ def draw_krummenacher(d):
                 m1(d, x, y0, top_rail)
     d.box("met1", rows_end - 500, top_rail - 130, vdda_x + 130, top_rail + 130)
     via1(d, vdda_x, top_rail)
-    m2_up(d, vdda_x, common_y - 130, top_rail + 130)
+    m2_up(d, vdda_x, supply_y - 130, top_rail + 130)
     d.label("met1", "VDDA", rows_x + 2000, top_rail - 130, rows_x + 3000, top_rail + 130)
 
     # VKRUM hold plates over CKRUM and over the VREF hold
@@ -1117,7 +1147,9 @@ def draw_core(d):
     d.label("met2", "IBCSA", right - 260, 8270, right, 8530)
 
     # VSSA, the amplifier's rail onto the tap at the right end of the short units
-    d.box("met1", 20560, FEEDBACK[1] - 600, 20850, 350)
+    # The implants of the two taps stand 20 nm apart and are joined.
+    d.box("met1", 20560, FEEDBACK[1] - 120, 20850, 350)
+    d.box("psdm", 20375, -150, 21035, -120)
 
     # VDDA, the network's riser up the right edge to the amplifier's rail
     vdda_y = FEEDBACK[1] - 2905
