@@ -62,7 +62,7 @@ if vecmin(reference) < 0.1 or vecmax(reference) > 0.8
   echo "trim_dac: reference diode out of range"
   quit 1
 end
-if sunk[31] < 20e-9 or sunk[31] > 40e-9 or abs(sunk[0]) > 0.1e-9
+if sunk[31] < 30e-9 or sunk[31] > 80e-9 or abs(sunk[0]) > 0.1e-9
   echo "trim_dac: end codes out of range"
   quit 1
 end

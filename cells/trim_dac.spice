@@ -4,9 +4,10 @@
 
 .subckt trim_dac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT IDAC VDDA VSSA
 
-* reference, 20 units
+* reference, 15 units
 * The output units run with 1.0 V on the drain and give 7% more than the
-* diode, so the reference has 20 units for an LSB of 1.29 nA.
+* diode, so 15 reference units give an LSB near 1.7 nA. That is about 50 e-
+* at the typical gain, and the 31 steps span 3.4 times the untrimmed sigma.
 XMR1     IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, 1/8 um in weak inversion, 3.6% current sigma
 XMR2     IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3     IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,11 +23,6 @@ XMR12    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.
 XMR13    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR14    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR15    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR16    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR17    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR18    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR19    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR20    IDAC    IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0, 1 unit
 XMU0_1   unit0   IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as the reference
@@ -70,7 +66,7 @@ XMU4_15  unit4   IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.
 XMU4_16  unit4   IDAC  VSSA  VSSA  sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering switches
-XMS0     IOUT    TRIM0 unit0 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, bit 4 carries about 21 nA
+XMS0     IOUT    TRIM0 unit0 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, bit 4 carries about 28 nA
 XMD0     VDDA    dump0 unit0 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, keeps the unit conducting
 XMS1     IOUT    TRIM1 unit1 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD1     VDDA    dump1 unit1 VSSA  sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -82,6 +82,24 @@ The failures below were met on the core before the pixel was joined.
      - Not fixed in this cut. The return is monotonic with one baseline
        crossing at every corner, and the project's row holds it to 30 us.
        A larger CKRUM makes the tail shallower and longer, not shorter.
+   * - The Krummenacher pair could not be drawn common-centroid.
+     - XREF and XFB were one 0.42/4 um unit each.
+     - Two units a side (XREF1 and XREF2, XFB1 and XFB2) drawn B A A B, and
+       two units at the bottom of the VREF stack, so every unit still runs
+       at 15 nA. The replica follows with twelve units a side on its six
+       tail copies. The pair's gm rises by about 18% in moderate inversion,
+       so the return (``pixel``) falls from 166 to 141 ns at tt.
+   * - On the drawn core the residual after 8000 e- was -1.15% and the
+       undershoot 133 e- at tt (``tail``), against -0.40% and 32 e- with the
+       schematic core.
+     - 13.9 fF on the pair's common source, 7.2 fF of it the well. The
+       pair's end dummies had their gates on leak and their bodies on the
+       well, and FB, VREF and leak ran over the well. The pair's own node
+       time constant then shapes the return, which the schematic replica
+       does not copy.
+     - Dummies as separate strips tied wholly to the well, a well that
+       covers only the pair and its tie, and the heads outside it. The node
+       carries 7.6 fF, and ``tail`` gives -0.41% and 33 e- at tt.
 
 2. Shaper
 =========
@@ -400,6 +418,14 @@ The failures below were met on the block benches ``discriminator`` and
        offset budget at 2 uA a stage.
      - Not fixed in this cut. Time over threshold is within its limit at
        every corner. At 4 uA a stage the delays fall to 7 to 10 ns.
+   * - Over 30 samples at tt one threshold needed code 31, the end of the
+       range, and stayed 62 e- above its target (``trim``, 20 reference
+       units).
+     - The untrimmed spread is 230 e- rms, and the thresholds sit about
+       120 e- above half energy on average, because HIT needs some overdrive.
+       An LSB of 37 e- left 16 steps for 590 e-.
+     - 15 reference units, for an LSB near 1.7 nA (about 50 e-). Codes 10
+       to 26 are used and the trimmed spread is 14.4 e- rms.
    * - The LSB came out 7% high.
      - The output units run with 1.0 V on the drain against 0.39 V on the
        reference diode.
@@ -646,3 +672,77 @@ cells.
      - 0.675
      - 0.698
      - 0.672
+
+7. Crossings
+============
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+the specification's ranges that the locked corners do not cover, with
+``make crossings`` on commit 74848b7 (the drawn core extracted, the other
+blocks schematic). The crossings are defined in ``benches/crossings.toml``.
+The table lists the figure that bears on each block and its worst value
+over the four crossings, and the crossing where it falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 26 20 14
+
+   * - Block
+     - Crossing
+     - Figure
+     - Result
+     - Status
+   * - ``csa_core``
+     - ss, 1.7 V, 70 C, res and cap low
+     - ``csa_loop`` phase margin
+     - 100.8 deg (55 or more)
+     - met
+   * - ``csa_core``
+     - ss, 1.7 V, -20 C, typical passives
+     - ``csa_loop`` AOUT and IN at rest
+     - 0.727 V and 0.698 V
+     - working
+   * - ``shaper``
+     - ss, 1.7 V, 70 C, res and cap low
+     - ``shaper_loop`` phase margin
+     - 67.8 deg (55 or more)
+     - met
+   * - ``shaper``
+     - ff, 1.9 V, -20 C, res and cap high
+     - ``tail`` residual after 8000 e-
+     - -0.59% (within 1%)
+     - met
+   * - ``shaper``
+     - ff, 1.9 V, -20 C, res and cap high
+     - ``tail`` undershoot (listed)
+     - 47.9 e- (40 or less)
+     - missed, listed
+   * - ``shaper``
+     - ff, 1.9 V, -20 C, and ss, 1.7 V, 70 C, low passives
+     - ``tail`` gain
+     - 23.5 to 32.3 uV/e- (20 to 40)
+     - met
+   * - ``shaper``
+     - ss, 1.7 V, -20 C, typical passives
+     - ``tail`` servo tail above VDSAT
+     - 119.9 mV (50 or more)
+     - met
+   * - ``discriminator``
+     - ss, 1.7 V, -20 C, typical passives
+     - input pair above VDSAT, XM4
+     - 170 mV
+     - working
+   * - ``discriminator``
+     - ss, 1.7 V, -20 C, typical passives
+     - delay, rising input
+     - 19.1 ns
+     - working
+   * - ``trim_dac``
+     - ss, 1.7 V, -20 C, typical passives
+     - DNL and INL
+     - 0.060 and 0.030 LSB, LSB 1.276 nA
+     - working
+
+No block stopped working at a crossing. The undershoot at the ff crossing
+with high passives joins the listed undershoot case.
+

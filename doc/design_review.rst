@@ -2,14 +2,18 @@
 Caepix design review
 ======================
 
+1. Review of the plan
+=====================
+
 The plan was reviewed against the specification before any circuit was
 designed, by reviewers who worked concrete cases through it by hand. A second
 review of the plan found three more cases, which are listed as S1 to S3. The
 table gives each failing case, its severity, the fix or the reason for none,
-the run or test that covers it and its status on the first-cut schematic.
-Runs are ``signoff sim signoff/caepix.toml BENCH`` at the corners named, on
-the commit that carries this table. Listed cases are rows of the project's
-own configuration that are printed and gate nothing.
+the run or test that covers it and its status. The status figures come from
+``signoff run signoff/caepix.toml`` on the commit that carries this table,
+with the core drawn and extracted and the other blocks as schematics, unless
+another run is named. Listed cases are rows of the project's own
+configuration that are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +32,8 @@ own configuration that are printed and gate nothing.
      - Pair, tail, VREF stack and replica are pfet_01v8_lvt with the well on
        the common source.
      - Operating points printed by ``pixel`` (``in_v``, ``aout_v``,
-       ``vref_v``, ``cascode_v``) at every corner.
-     - Fixed. AOUT 0.953 V and cascode node 0.296 V at tt, AOUT 0.710 V at
-       ss_cold.
+       ``vref_v``) and ``csa_loop`` at every corner.
+     - Fixed. AOUT 0.970 V at tt and 0.727 V at ss_cold.
    * - 2
      - The replica's Gm was half of Cd/tauF, so SH undershot by 13 to 16%
        and a 2210 e- photon 200 ns after 8000 e- was lost.
@@ -39,8 +42,8 @@ own configuration that are printed and gate nothing.
      - ``tail_residual`` and ``tail_residual_mismatch`` (binding) and
        ``undershoot`` (listed) in ``tail``, ``pulse_pair`` (listed) in
        ``pixel``, every corner.
-     - Residual -0.34 to -0.57% over the corners and -0.53 to +0.58% over
-       30 mismatch samples at tt. Undershoot 27 to 45 e- within 12 us,
+     - Residual -0.33 to -0.55% over the corners and -0.68 to +0.54% over
+       30 mismatch samples at tt. Undershoot 27 to 43 e- within 12 us,
        missed at ss_cold. The pulse pair is counted at every corner.
    * - 3
      - The gain budget left out the amplifier's rise and the MIM spread, so
@@ -49,8 +52,8 @@ own configuration that are printed and gate nothing.
      - Gain centred between its limits; Cd, Cf, Co and CF from one 5 fF
        unit.
      - ``gain`` in ``pixel``, every corner.
-     - Met on the schematic, 23.7 to 34.3 uV/e- with exact photon charges.
-       The extracted core is not drawn yet.
+     - Met, 23.2 (ss_hot) to 33.1 uV/e- (ff_cold) with exact photon
+       charges.
    * - 4
      - Cd behind a resistor loaded AOUT resistively and cost 10% of the
        peak.
@@ -58,16 +61,16 @@ own configuration that are printed and gate nothing.
      - Cd and the replica feed the virtual ground SUM; the second pole is a
        passive Ro Co.
      - ``csa_loop`` and ``gain``, every corner.
-     - Fixed. Margin 96.2 degrees or more.
+     - Fixed. Margin 100.1 degrees or more.
    * - 5
      - Fifteen long replica units loaded AOUT with up to 1.8 pF, and a
        short replica drifted against the pair over temperature.
      - serious
-     - Replica of six Krummenacher units a side, in the pair's own bin,
-       with its offset kept off Rf.
+     - Replica of twelve Krummenacher units a side (the pair has two), in
+       the pair's own bin, with its offset kept off Rf.
      - ``tail_residual`` at -20 and 70 C; untrimmed spread in ``trim``.
-     - Residual -0.57% at ss_cold and -0.50% at ss_hot. Untrimmed spread
-       204 e- rms at tt.
+     - Residual -0.55% at ss_cold and -0.48% at ss_hot. Untrimmed spread
+       215 e- rms at tt.
    * - 6
      - With the replica referenced to VREF, leakage moved the baseline by
        270 to 540 e- per nA, and 1 Mcps by 95 to 190 e-.
@@ -77,25 +80,24 @@ own configuration that are printed and gate nothing.
      - ``gain_leakage_0na`` and ``residual_leakage_0na`` (binding),
        ``gain_leakage_5na`` and ``residual_leakage_5na`` (listed) in
        ``leakage``, ``baseline_rate`` (listed) in ``pixel``, every corner.
-     - In transient, 0 and 5 nA move the gain by 0.2% or less and the
-       residual by 0.04% or less, while AOUT moves by up to -18.8 mV at
-       5 nA (ff_hot). Under 1 Mcps the baseline sits 82 to 149 e- low,
-       which any AC-coupled unipolar chain shows and which stays listed.
+     - In transient, 0 and 5 nA move the gain by 0.25% or less, and the
+       residual stays between -0.30 and -0.55%. Under 1 Mcps the baseline
+       sits 85 to 151 e- low, which any AC-coupled unipolar chain shows and
+       which stays listed.
    * - 7
      - At ff_cold with CF of 8.2 fF, 8000 e- drove the pair to 0.60 of
        IKRUM/2 and the return was no longer exponential.
      - serious
      - CF of 30 fF and tauF near 160 ns (0.28 of IKRUM/2 at tt).
      - ``return_2210_ns`` and ``return_8000_ns`` in ``pixel``.
-     - Fixed. 158 and 159 ns at tt, 114 ns at ff_cold for both, where
-       8000 e- draws 0.37 of IKRUM/2.
+     - Fixed. 141 ns at tt for both, 102 and 103 ns at ff_cold.
    * - 8
      - The shaper's output and its feedback end were one node, so its loop
        could not be opened.
      - serious
      - SHA and SHFB are separate ports, joined in ``pixel``.
      - ``shaper_loop``, every corner.
-     - Fixed. Margin 70.6 degrees or more.
+     - Fixed. Margin 68.4 degrees or more.
    * - 9
      - Each trim sample set its own VTH, so shaper and replica offsets never
        reached the trim.
@@ -103,7 +105,7 @@ own configuration that are printed and gate nothing.
      - One VTH from the deck with mismatch off; a threshold is the charge,
        to 4 e-, at which HIT first crosses VDDA/2.
      - ``trim``, 30 samples at tt; ``tests/test_trim.py``.
-     - Met. Trimmed spread 11.9 e- rms, codes 3 to 28.
+     - Met. Trimmed spread 14.4 e- rms, codes 10 to 26.
    * - 10
      - A model fed with an ideal step overestimated the peak by 10.6%.
      - serious
@@ -116,7 +118,7 @@ own configuration that are printed and gate nothing.
      - minor
      - Budget lines corrected.
      - ``enc`` and ``csa_loop``.
-     - ENC 157 to 204 e- rms with exact photon charges; margin above.
+     - ENC 131 to 166 e- rms with exact photon charges; margin above.
    * - S1
      - The planned pair (two 0.42/20 um units, CF 15 fF) has a channel
        delay comparable with tauF, so AOUT rings on its return and a photon
@@ -143,4 +145,125 @@ own configuration that are printed and gate nothing.
        lone 8000 e- photon to 12 us stays within 1% of that peak, at every
        corner.
      - ``tail``, every corner.
-     - Met, -0.34 to -0.57%.
+     - Met, -0.33 to -0.55%.
+
+2. Review of the first cut
+==========================
+
+The first cut was read as a netlist and run again, outside CI, on scratch
+copies of its benches. The table gives each failing case found, its
+severity, the repair and the run or test that covers it, with its status.
+The figures come from the same run as those of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+     - Status
+   * - R1
+     - Every photon source was a trapezoid of height Q/4 ns with 1 ns
+       edges, so it carried 1.25 Q, and every gain and ENC figure was off by
+       that factor.
+     - blocking
+     - Each source's height is Q over its flat top plus one edge. The gain
+       was recentred with five Cf units, tauI of 20 ns and tauO near 16 ns.
+     - ``tests/test_photons.py`` reads back the charge of every bench's
+       source in ngspice and shows that the old pulse carries 1.25 Q;
+       ``testpulse`` (binding, tt) in ``pixel``; ``gain``, every corner.
+     - Fixed. The test pulse through CTEST gives a peak 2.2% above the
+       current pulse at tt (limit 3%). Gain 23.2 to 33.1 uV/e-, at least 16%
+       inside both limits.
+   * - R2
+     - The replica's second input was a separate copy of the VREF stack,
+       whose mismatch against AOUT saturated the offset servo in some
+       samples; the servo tail sat in triode at ss_cold.
+     - blocking
+     - The second input is the Krummenacher VREF, a port of
+       ``krummenacher`` and ``csa_core`` (table below). Servo stacks of
+       0.42/20 and 0.42/10 um and a larger mirror load keep the servo tail
+       saturated.
+     - ``tail_residual_mismatch``, ``servo_headroom`` and ``servo_range``
+       (binding, 30 fixed-seed samples at tt) and their corner rows in
+       ``tail``.
+     - Fixed. Residual -0.68 to +0.54% over 30 samples, servo tail at
+       least 328 mV above VDSAT over the samples and 120 mV at ss_cold.
+   * - R3
+     - The leakage sink gave 138 e- of ENC, and the margin at ss_hot was
+       4.5%.
+     - serious
+     - The sink and diode stacks start with ten short units, which keeps
+       the stack's inner nodes fast (0.57 times shot noise over the band).
+       The bias stacks are long units, the cascode gate is filtered, the
+       shaper's input pair runs at 2.5 uA a side and tauI is 20 ns.
+     - ``enc``, every corner, with its five largest contributions by
+       device.
+     - Fixed. 131 to 166 e- rms on the extracted core, 147 at tt (stretch
+       180 met).
+   * - R4
+     - MOS filter capacitors sat near threshold, at half their value.
+     - serious
+     - VKRUM is held by MIM; the other holds are inverted lvt PMOS or NMOS
+       to VSSA, each comment giving its worst-corner value.
+     - ``filter_caps`` in ``benches/crossings.toml`` (schematic), tables
+       in the design notes.
+     - Fixed. CKRUM 5.78 to 5.93 pF, the VKRUM hold 1.21 to 1.56 pF, the
+       VREF hold 1.33 pF, the load and cascode holds 0.75 pF and the
+       baseline filter 1.48 to 1.52 pF over the corners.
+   * - R5
+     - The undershoot window ended 1 us after the 8000 e- photon, before
+       the deepest dip.
+     - serious
+     - A lone 8000 e- photon watched for 12 us.
+     - ``undershoot`` (listed) in ``tail``, every corner.
+     - Still open and listed: 27 to 43 e- against 40, missed at ss_cold.
+   * - R6
+     - The leakage rows compared operating points of an AC-coupled chain
+       and read 0 by construction.
+     - serious
+     - Transient gain and residual at 0, 1 and 5 nA; 0 nA binding, 5 nA
+       listed.
+     - ``gain_leakage_0na``, ``residual_leakage_0na`` and their 5 nA
+       twins in ``leakage``, every corner.
+     - Fixed. Gain within 0.25%, residual -0.30 to -0.55%.
+   * - R7
+     - The loop gain sat near 1.2 to 1.4 from 20 to 100 MHz at ss_cold,
+       and large signals had not been shown.
+     - serious
+     - A 50 000 e- overload photon at every corner, and the least margin
+       within 6 dB of unity as its own row.
+     - ``overload_recovery`` (30 us) and ``overload_ringing`` in
+       ``overload``; ``csa_phase_margin`` and ``csa_margin_6db`` in
+       ``csa_loop`` on the extracted core, every corner.
+     - Fixed. Back within 1% in 9.6 to 17.6 us with one baseline crossing;
+       margin 100.1 deg, and 80.3 deg or more within 6 dB of unity.
+   * - R8
+     - The trim switch comment gave 14 nA where bit 4 carries more; the
+       discriminator's input device and the shaper's load had little
+       headroom.
+     - minor
+     - Comments corrected. XSO and XSL resized. The trim DAC reference was
+       also cut to 15 units, because the first-cut range left a sample at
+       the end code.
+     - Saturation margins in the design notes; ``make crossings``.
+     - Fixed. Every shaper device keeps 98 mV or more; the discriminator's
+       input pair keeps 170 mV at the slow crossing.
+
+The review moved one port. Its block ports, as changed, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Ports
+   * - ``krummenacher``
+     - IN FB IKRUM VKRUM VREF VDDA VSSA
+   * - ``csa_core``
+     - IN TP AOUT FB IBCSA IKRUM VKRUM VREF VDDA VSSA
+   * - ``shaper``
+     - IN SUM SHA SHFB SH VKRUM VREF IBSH IBL VDDA VSSA

@@ -15,7 +15,7 @@ DEVICES = [
 
     # steering
     Device(CELL, "XMS*", "nfet_01v8", length=0.35, width=0.42,
-           reason="switch to IOUT, minimum, carries at most 14 nA"),
+           reason="switch to IOUT, minimum, bit 4 carries about 28 nA"),
     Device(CELL, "XMD*", "nfet_01v8", length=0.35, width=0.42,
            reason="switch to the VDDA dump, minimum"),
 

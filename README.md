@@ -8,7 +8,9 @@ CMOS pulse on HIT for each photon above a threshold that a 5-bit DAC trims
 pixel by pixel. The reference photon is 8 keV (2210 e-), the supply is 1.7 to
 1.9 V and the temperature range is -20 to 70 C. Every block is a hand-written
 SPICE subcircuit of the kit's devices, sized from gm/ID tables that the
-project sweeps.
+project sweeps. The charge amplifier core, with its Krummenacher network, CF
+and CTEST, is drawn by a gdstk script (`doc/csa_core_layout.png`), and the
+pixel is signed off on its extracted netlist.
 
 ```
           TP --| CTEST                 +---------- CF -----------+
@@ -27,58 +29,72 @@ project sweeps.
 
 The table below gives the worst figure over the five corners (tt; ss at
 1.7 V, -20 and 70 C; ff at 1.9 V, -20 and 70 C) of each row of the
-specification that has a testbench. Every figure comes from the schematic
-(transistors with estimated wire loads; nothing is drawn yet) and was made by
-`signoff sim signoff/caepix.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
-on the commit that carries this table.
+specification, and of the main rows that the project adds. Every figure was
+made by `signoff run signoff/caepix.toml` on the commit that carries this
+table, with the charge amplifier core (`csa_core`) drawn and extracted
+(capacitance only) and the shaper, discriminator and trim DAC as schematics
+with estimated wire loads. signoff labels such mixed runs "on the schematic";
+the figures below are extracted where the core is concerned. Every photon
+carries exactly its stated charge.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Miscounts of the photon train | 0 | 0 | every corner | schematic |
-| Analog power | at most 110 uW at tt | 96.4 uW | tt | schematic |
-| Charge gain at the shaper peak | 20 to 40 uV/e- | 23.7 to 34.3 uV/e- | ss_hot, ff_cold | schematic |
-| Time over a half-energy threshold | at most 200 ns | 68.6 ns | ss_hot | schematic |
-| ENC | at most 250 e- rms | 204 e- rms | ss_hot | schematic |
-| Charge amplifier phase margin | at least 55 deg | 96.2 deg | ss_cold | schematic |
-| Shaper phase margin | at least 55 deg | 70.6 deg | ff_cold | schematic |
-| Threshold dispersion after trim, 30 samples | at most 40 e- rms | 11.9 e- rms | tt | schematic |
-| Threshold dispersion at the middle code | printed | 204 e- rms | tt | schematic |
-| Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.32% | ff_hot | schematic |
-| ENC (stretch) | at most 180 e- rms at tt | 178 e- rms | tt | schematic |
+| Miscounts of the photon train | 0 | 0 | every corner | extracted core |
+| Analog power | at most 110 uW at tt | 96.4 uW | tt | extracted core |
+| Charge gain at the shaper peak | 20 to 40 uV/e- | 23.2 to 33.1 uV/e- | ss_hot, ff_cold | extracted core |
+| Time over a half-energy threshold | at most 200 ns | 69.9 ns | ss_hot | extracted core |
+| ENC | at most 250 e- rms | 166 e- rms | ss_hot | extracted core |
+| Charge amplifier phase margin | at least 55 deg | 100.1 deg | ss_cold | extracted core |
+| Shaper phase margin | at least 55 deg | 68.4 deg | ff_cold | extracted core |
+| Threshold dispersion after trim, 30 samples | at most 40 e- rms | 14.4 e- rms | tt | extracted core |
+| Threshold dispersion at the middle code | printed | 215 e- rms | tt | extracted core |
+| Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.064% | tt | extracted core |
+| ENC (stretch) | at most 180 e- rms at tt | 147 e- rms | tt | extracted core |
 | Model peak against transistors | at most 5% | no model yet | | |
 | Rate at 10% count loss | at least 0.5 Mcps | no model yet | | |
+| Residual 300 ns after an 8000 e- peak (project) | within 1% | -0.55% | ss_cold | extracted core |
+| Same, 30 mismatch samples (project) | within 1% | -0.68% | tt | extracted core |
+| Test pulse through CTEST against the current pulse (project) | within 3% at tt | +2.2% | tt | extracted core |
+| Recovery from 50 000 e- (project) | at most 30 us | 17.6 us | ss_hot | extracted core |
+| Undershoot after 8000 e- (project, listed) | at most 40 e- | 43 e- | ss_cold | extracted core |
 
-The open items, with their best figures, are listed in `signoff/pending`,
-which CI prints.
+The drawn core alone is signed off by `signoff run signoff/csa_core.toml`:
+zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS
+match, and a loop margin of 100.1 deg or more at the five corners on its
+extracted netlist with the shaper's input as load. The open items, with
+their best figures, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The project needs the `signoff` command, ngspice, Python 3 with NumPy, and
-the sky130A kit under `PDK_ROOT` (default `/opt/pdk`). Only a last line of
-`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
-failure is on the pending list.
+The project needs the `signoff` command, ngspice, Magic, Netgen, KLayout,
+Python 3 with NumPy and gdstk 1.0.2, and the sky130A kit under `PDK_ROOT`
+(default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff` is
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 The pixel testbench at the typical corner, printing its figures:
 
     make pixel
 
-The tests and the whole sign-off, as CI runs them (`.ci/run` installs what
-is missing first):
+The tests, the layout and the whole sign-off of both configurations, as CI
+runs them (`.ci/run` installs what is missing first):
 
     make check
 
 Other targets: `make tables` sweeps the device tables into `build/tables`,
-`make sizes` prints every device's size from the budgets, `make study` runs
-the Krummenacher return study, and `make bench BENCH=enc CORNER=ss_hot` runs
-one testbench at one corner.
+`make sizes` prints every device's size from the budgets, `make layout`
+writes the core's GDS into `build/gds`, `make study` runs the Krummenacher
+return study, `make crossings` runs each block's shortest bench at the
+crossings of the ranges (outside CI), and `make bench BENCH=enc
+CORNER=ss_hot` runs one testbench at one corner.
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block: `csa`, `krummenacher`, `csa_core`, `shaper`, `discriminator`, `trim_dac`, `pixel` |
+| `layout/` | gdstk script of the drawn core and the script that renders its picture |
 | `benches/` | ngspice testbenches and the Python that measures their output |
 | `sizing/` | device sweep, table reader, block budgets and the sizing script |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the project's own measurement and sizing code |
-| `doc/` | design review and design notes |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the project's own measurement and sizing code, their cases and the planted faults |
+| `doc/` | design review, design notes and the layout picture |
