@@ -3,13 +3,12 @@
 # leakage_post.py      gain change and 8000 e- residual against leakage
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, print_figures  # noqa: E402
 from tail_post import figures as photon_figures  # noqa: E402
 
 REFERENCE = "1na"
@@ -30,15 +29,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("leakage_post.py: SIGNOFF_DIR is not set")
-    try:
-        result = figures(Path(folder))
-    except MeasureError as error:
-        sys.exit("leakage_post.py: {}".format(error))
-    for name, value in result.items():
-        print("{} = {:.6g}".format(name, value))
+    print_figures("leakage_post.py", figures)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,9 @@
 # =============================================================================
 
 import math
+import os
+import sys
+from pathlib import Path
 
 
 class MeasureError(ValueError):
@@ -244,3 +247,21 @@ def inl_percent(points):
     if slope <= 0 or full <= 0:
         raise MeasureError("peaks do not grow with charge")
     return 100 * max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in points) / full
+
+
+# -----------------------------------------------------------------------------
+# Post-processing scripts
+# -----------------------------------------------------------------------------
+
+def print_figures(script, figures):
+    """Print figures(SIGNOFF_DIR) as 'name = value' lines, or exit with the script's name."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("{}: SIGNOFF_DIR is not set".format(script))
+    try:
+        result = figures(Path(folder))
+    except MeasureError as error:
+        sys.exit("{}: {}".format(script, error))
+    for name, value in result.items():
+        print("{} = {:.6g}".format(name, value))
+

@@ -3,13 +3,12 @@
 # overload_post.py     recovery and ringing after the overload photon
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, mean, read_columns  # noqa: E402
+from measure import MeasureError, print_figures, mean, read_columns  # noqa: E402
 
 BAND = 0.01                 # share of the 8000 e- peak that counts as back
 HYSTERESIS = 0.0025         # share of the 8000 e- peak for a baseline crossing
@@ -92,15 +91,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("overload_post.py: SIGNOFF_DIR is not set")
-    try:
-        result = figures(Path(folder))
-    except MeasureError as error:
-        sys.exit("overload_post.py: {}".format(error))
-    for name, value in result.items():
-        print("{} = {:.6g}".format(name, value))
+    print_figures("overload_post.py", figures)
 
 
 if __name__ == "__main__":

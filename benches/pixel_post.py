@@ -3,13 +3,12 @@
 # pixel_post.py        counts, time over threshold and returns of the train
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (MeasureError, mean, miscounts, pulses, read_columns, read_photons,  # noqa: E402
+from measure import (MeasureError, print_figures, mean, miscounts, pulses, read_columns, read_photons,  # noqa: E402
                      recovery_time, time_over_threshold)
 
 REFERENCE_E = 2210
@@ -61,15 +60,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("pixel_post.py: SIGNOFF_DIR is not set")
-    try:
-        result = figures(Path(folder))
-    except MeasureError as error:
-        sys.exit("pixel_post.py: {}".format(error))
-    for name, value in result.items():
-        print("{} = {:.6g}".format(name, value))
+    print_figures("pixel_post.py", figures)
 
 
 if __name__ == "__main__":

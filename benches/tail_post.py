@@ -3,13 +3,12 @@
 # tail_post.py         residual and undershoot of a lone 8000 e- photon
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, photon_response, read_columns, read_photons, tail  # noqa: E402
+from measure import MeasureError, print_figures, photon_response, read_columns, read_photons, tail  # noqa: E402
 
 REFERENCE_E = 2210
 LARGE_E = 8000
@@ -44,15 +43,7 @@ def figures(folder, reference="reference", large="tail", watch=WATCH):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("tail_post.py: SIGNOFF_DIR is not set")
-    try:
-        result = figures(Path(folder))
-    except MeasureError as error:
-        sys.exit("tail_post.py: {}".format(error))
-    for name, value in result.items():
-        print("{} = {:.6g}".format(name, value))
+    print_figures("tail_post.py", figures)
 
 
 if __name__ == "__main__":

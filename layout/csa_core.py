@@ -662,6 +662,17 @@ PAIR_STRAP = 30       # gap from the poly ends to the common strap
 PAIR_WELL  = 360      # well below the diffusion, strap included
 
 
+def substrate_row(d, x0, x1, y, columns):
+    """p-tap row from x0 to x1 at y, its centre padded at each (x, y0, y1) and wired down from y0 where given."""
+    centre = y + 205
+    tap(d, "p", x0, y, x1, y + 410, metal=False)
+    for x, y0, _ in columns:
+        if y0 is not None:
+            m1(d, x, y0, centre + 160)
+        mcon_pad(d, x, centre)
+    return centre
+
+
 def pair_row(d, x, y):
     """Krummenacher pair as BAAB in the well of its common source, heads above.
 
@@ -889,13 +900,8 @@ def draw_krummenacher(d):
     m1(d, target[0], tap1 - 160, target[2])
 
     # substrate tap over the long units
-    tap(d, "p", rows_x - 680, tap2_y, rows_end, tap2_y + 410, metal=False)
-    tap2 = tap2_y + 205
-    for rows in (diode_long, sink_long):
-        x, y0, y1 = column(rows[-1], "VSSA")
-        m1(d, x, y0, tap2 + 160)
-        mcon_pad(d, x, tap2)
-    mcon_pad(d, vssa_x, tap2)
+    vssa = [column(rows[-1], "VSSA") for rows in (diode_long, sink_long)]
+    substrate_row(d, rows_x - 680, rows_end, tap2_y, vssa + [(vssa_x, None, None)])
 
     # CKRUM, two 20/20 units headed below
     ckrum = strip(d, rows_x, ckrum_y, "n", 20000, [20000, 20000], ["VSSA"] * 3, head="bottom")
@@ -914,12 +920,8 @@ def draw_krummenacher(d):
     m1(d, leak_x, y0, y1)
 
     # substrate tap over CKRUM
-    tap(d, "p", rows_x - 680, tap3_y, rows_end, tap3_y + 410, metal=False)
-    tap3 = tap3_y + 205
-    for net, x, y0, y1 in ckrum.columns:
-        m1(d, x, y0, tap3 + 160)
-        mcon_pad(d, x, tap3)
-    mcon_pad(d, vssa_x, tap3)
+    vssa = [(x, y0, y1) for _, x, y0, y1 in ckrum.columns]
+    substrate_row(d, rows_x - 680, rows_end, tap3_y, vssa + [(vssa_x, None, None)])
 
     # IKRUM pin diode and its VKRUM copy, side by side
     pin = stack_rows(d, rows_x, mirror_y, 1620, "n", 1000, 20000,
@@ -932,13 +934,8 @@ def draw_krummenacher(d):
     li_tie(d, x, y1, pin[0].heads[0][2])
 
     # substrate tap over the mirror
-    tap(d, "p", rows_x - 680, tap4_y, rows_end, tap4_y + 410, metal=False)
-    tap4 = tap4_y + 205
-    for rows in (pin, mirror):
-        x, y0, y1 = column(rows[-1], "VSSA")
-        m1(d, x, y0, tap4 + 160)
-        mcon_pad(d, x, tap4)
-    mcon_pad(d, vssa_x, tap4)
+    vssa = [column(rows[-1], "VSSA") for rows in (pin, mirror)]
+    tap4 = substrate_row(d, rows_x - 680, rows_end, tap4_y, vssa + [(vssa_x, None, None)])
     m1(d, vssa_x, 0, tap4 + 160)
     d.label("met1", "VSSA", vssa_x - 130, 0, vssa_x + 130, 260)
 
