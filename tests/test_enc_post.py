@@ -15,7 +15,7 @@ import enc_post  # noqa: E402
 from enc_post import NoiseError  # noqa: E402
 
 CASES = ROOT / "tests/cases"
-RAW = CASES / "enc_noise_totals.raw"
+RAW = CASES / "enc_noise_totals.txt"
 GAIN = CASES / "enc_gain.txt"
 
 
