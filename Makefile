@@ -7,10 +7,12 @@ CONFIG  := signoff/caepix.toml
 CORNER  ?= tt
 CROSSINGS := ss_cold_typical_passives,ff_hot_low_supply,ss_low_passives,ff_high_passives
 CROSSING_BENCHES := csa_loop shaper_loop tail discriminator trim_dac
+RUN     ?= build/signoff/caepix/spec
+LABEL   ?=
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables sizes study layout test pixel bench crossings check pending clean
+.PHONY: all tables sizes study layout test pixel bench crossings check pending plots clean
 
 all: tables sizes
 
@@ -65,6 +67,14 @@ check: test layout
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# -----------------------------------------------------------------------------
+# Datasheet plots and results table
+# -----------------------------------------------------------------------------
+
+# LABEL names the run on every plot and in the table, so it has no default.
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --label "$(LABEL)" --out doc
 
 clean:
 	rm -rf build
