@@ -1,0 +1,384 @@
+=====================
+Caepix datasheet
+=====================
+
+1. Description
+==============
+
+Caepix is the analog front end of one pixel of a hybrid photon-counting X-ray
+detector on SKY130. It collects the hole charge of a silicon sensor pixel
+(150 fF, 1 nA leakage) and gives the pixel counter one CMOS pulse on HIT for
+every photon above a threshold. The reference photon is 8 keV (2210 e-), the
+input range is 8000 e-, the supply is 1.7 to 1.9 V and the temperature range
+is -20 to 70 C.
+
+A charge amplifier integrates the input charge on CF, and a Krummenacher
+network discharges CF with an exponential return and sinks the sensor
+leakage. The feedback current IKRUM sets the return. A CR-RC shaper cancels
+the return pole with a replica of the Krummenacher pair and forms a unipolar
+pulse on SH. A two-stage open-loop discriminator compares SH with VTH, and a
+5-bit current-steering DAC moves the baseline pixel by pixel to trim the
+threshold. The signal path is shown below.
+
+::
+
+            TP --| CTEST                 +---------- CF -----------+
+                   |                     |                         |
+   sensor --> IN --+------ csa ------- AOUT ===== FB ------- krummenacher (IKRUM)
+                                         |                   VKRUM |
+                                         v                         v
+                   TRIM[4:0] -> trim_dac -> SUM -- shaper -- SHA ===== SHFB
+                                                     |
+                                                     +-- Ro, Co -- SH -- discriminator -- HIT
+                                                                            ^
+                                                                           VTH
+
+The charge amplifier, its Krummenacher network, CF and CTEST form the drawn
+core ``csa_core``. The shaper, discriminator and trim DAC are schematics with
+estimated wire loads. Every block is a hand-written SPICE subcircuit of the
+kit's devices, sized from gm/ID tables that the project sweeps.
+
+The main figures are listed below. Section 3 gives every figure at every
+corner, with its limit and source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Quantity
+     - Value
+     - Source
+   * - Charge gain at the shaper peak
+     - [gain tt] uV/e- at tt, [gain range] over the corners
+     - extracted core
+   * - ENC
+     - [enc tt] e- rms at tt, [enc max] at worst
+     - extracted core
+   * - Time over a half-energy threshold
+     - [tot tt] ns at tt, [tot max] at worst
+     - extracted core
+   * - Threshold dispersion after trim
+     - [trimmed tt] e- rms
+     - extracted core
+   * - Analog power
+     - [power tt] uW at tt
+     - extracted core
+   * - Input rate at 10% count loss
+     - [rate tt] Mcps at tt
+     - model
+   * - Model peak against the transistors
+     - [model peak error]% at worst
+     - model
+
+2. Pins and biasing
+===================
+
+The pixel (``cells/pixel.spice``) has the pins below. The levels are those
+that the testbench fixture (``benches/pixel_fixture.spice``) applies. Every
+bias current flows from the testbench into its pin, where a diode-connected
+NMOS to VSSA takes it and each block mirrors it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 46
+
+   * - Pin
+     - Direction
+     - Level or current
+     - Function
+   * - IN
+     - input
+     - holes in, sensor of 150 fF and up to 1 nA leakage
+     - charge amplifier input
+   * - TP
+     - input
+     - 70.8 mV step for 2210 e-, through 50 Ohm
+     - test pulse into CTEST (5 fF)
+   * - VTH
+     - input
+     - SH baseline plus half the 2210 e- peak, through 10 kOhm with 1 pF
+     - discriminator threshold
+   * - TRIM0 to TRIM4
+     - input
+     - 0 V or VDDA, through 1 kOhm
+     - trim code, TRIM0 is the LSB and code 16 is the middle
+   * - IBCSA
+     - bias
+     - 3 uA
+     - charge amplifier, mirrored 1:10 to the 30 uA input branch
+   * - IKRUM
+     - bias
+     - 60 nA
+     - Krummenacher tail, VREF stack and replica tail
+   * - IBSH
+     - bias
+     - 1 uA
+     - shaper amplifier, 5 uA in its first stage and 5 uA in its output stage
+   * - IBL
+     - bias
+     - 1 uA
+     - shaper baseline near 1.0 V, through a pin diode and a 250 kOhm poly resistor
+   * - IBDISC
+     - bias
+     - 1 uA
+     - discriminator, 2 uA in each stage
+   * - IDAC
+     - bias
+     - 24 nA
+     - trim DAC reference of 15 units, LSB near 1.7 nA
+   * - HIT
+     - output
+     - CMOS, 0 V to VDDA
+     - one pulse for each photon above threshold, loaded by one counter flip-flop
+   * - VDDA
+     - supply
+     - 1.7 to 1.9 V
+     - analog supply
+   * - VSSA
+     - supply
+     - 0 V
+     - analog ground
+
+No block is self-biased, so no start-up circuit is needed. The testbench
+ramps the supply and every reference from 0 V, and 400 us later the shaper
+baseline must lie within 1.2 mV (40 e-) of its operating point and the
+2210 e- peak within 2% of its value (project rows ``startup`` and
+``startup_gain``).
+
+3. Electrical characteristics
+=============================
+
+Every figure comes from ``signoff run signoff/caepix.toml`` at the five
+corners below. Mismatch rows use 30 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Process
+     - VDDA (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7
+     - -20
+     - high
+   * - ss_hot
+     - ss
+     - 1.7
+     - 70
+     - high
+   * - ff_cold
+     - ff
+     - 1.9
+     - -20
+     - low
+   * - ff_hot
+     - ff
+     - 1.9
+     - 70
+     - low
+
+The source column names the netlist behind each figure. Every transistor
+bench runs ``csa_core`` from its extraction (with capacitance) and the
+shaper, discriminator and trim DAC as schematics, which signoff's own table
+calls a schematic run. Model figures come from the Verilog-A model, whose
+parameters come from block runs on the extracted core. Rows marked stretch
+are printed and gate nothing. Least and greatest are taken over every corner
+or sample of a row. The table below lists every row of the run.
+
+.. include:: results_table.rst
+
+4. Pulse shape
+==============
+
+The shaper feeds Cd (350 fF, 70 units) and a replica transconductor into
+its virtual ground SUM. The replica is twelve Krummenacher units a side
+with six copies of the Krummenacher tail, so its transconductance and the
+feedback resistance of the network come from one current and one device bin,
+and the zero that it forms stays on the return pole over temperature and
+process. The replica reaches SUM through CC (4.5 pF), and a slow servo
+returns its DC current, so neither leakage nor the replica's offset moves
+the baseline. Rf Cf (0.80 MOhm, 25 fF) sets tauI to 20 ns, and Ro Co
+(91 kOhm, 160 fF) with the discriminator's input sets tauO near 16 ns. CF,
+CTEST, Cd, Cf and Co are all units of one 5 fF cap_mim_m3_1 cell, so their
+ratios hold over the capacitor corners.
+
+The plot below shows SH after the first 2210 e- photon of the pixel
+testbench's photon train at every corner, with its baseline taken off. The
+peak comes [peak time tt] ns after the photon at tt, and the time over a
+half-energy threshold is [tot tt] ns at tt. AOUT returns with a 1/e time of
+[return tt] ns at tt for both 2210 and 8000 e-. 300 ns after the peak of a
+lone 8000 e- photon, SH stays within [residual range] of that peak over the
+corners (project row ``tail_residual``, limit 1%).
+
+.. figure:: pulse_shapes.png
+   :width: 100%
+
+   Shaper output SH for 2210 e- at the five corners, extracted core with the
+   schematic shaper. The plot names the run that made it.
+
+The peak gain is (q/CF)(Cd/Cf)/e, reduced by the charge amplifier's rise,
+and does not depend on tauF. IKRUM therefore moves the return and the
+leakage capacity but not the gain.
+
+5. Noise
+========
+
+ENC is the .noise output at SH, integrated over frequency and divided by
+the gain of a 2210 e- transient in the same testbench. The sensor leakage is
+a reverse-biased diode, so its shot noise is included. The series noise
+comes mainly from the input device (eight fingers at 30 uA, gm/ID 19), in
+white and 1/f parts. The parallel noise comes from the Krummenacher network,
+whose leakage sink, pair and tail reach IN directly. The shaper's input pair
+and the replica's mirror add noise at SUM.
+
+ENC is [enc tt] e- rms at tt and [enc max] e- rms at [enc max corner]. The
+plot below gives the total at each corner with the largest contributions by
+device. A name that ends in an asterisk stands for all units of one stack or
+array, summed in power.
+
+.. figure:: enc_contributions.png
+   :width: 100%
+
+   ENC and its largest device contributions at the five corners, extracted
+   core with the schematic shaper.
+
+6. Threshold trim
+=================
+
+The threshold is set by VTH against the shaper baseline, and the trim DAC
+moves the baseline by sinking a binary-weighted current from SUM. The DAC
+has 31 steps of one LSB near 1.7 nA, about [lsb e] e- at the typical gain.
+Its unit cells are repeated instances, so each unit takes its own mismatch
+draw.
+
+The trim procedure runs on the whole pixel at tt for each of 30 fixed-seed
+mismatch samples. One VTH is used for every sample, the nominal baseline
+plus half the nominal 2210 e- amplitude, taken from the same netlist with
+mismatch off. The threshold of a sample at a code is the injected charge at
+which HIT first crosses VDDA/2, found by bisection to 4 e-. The code whose
+threshold lies closest to 1105 e- is picked, and its neighbours are measured
+to confirm it.
+
+At the middle code (16) the spread is [untrimmed tt] e- rms. After trim it
+is [trimmed tt] e- rms, with codes [codes used] in use. The histogram below
+shows both.
+
+.. figure:: trim_histogram.png
+   :width: 100%
+
+   Threshold of every mismatch sample at code 16 and at its trimmed code,
+   extracted core with the schematic shaper, discriminator and trim DAC.
+
+7. Count rate
+=============
+
+The count rate comes from the Verilog-A model, driven by seeded Poisson
+trains of 2210 e- photons with the threshold at half energy, at tt. Python
+counts the threshold crossings of each train, and the counted rate NOUT is
+fitted against the input rate NIN to the paralyzable form
+NOUT = NIN exp(-NIN tau). The input rate at 10% count loss is then
+-ln(0.9)/tau.
+
+The fit gives tau = [tau tt] ns and [rate tt] Mcps at 10% count loss. The
+plot shows the mean rates of the trains, the fit and the 10% loss point.
+
+.. figure:: count_rate.png
+   :width: 100%
+
+   Counted against input rate at tt, Verilog-A model with parameters from
+   the extracted core.
+
+Under a steady rate the baseline between pulses sits below its quiet level,
+because the replica path is AC-coupled. Under 1 Mcps of periodic 2210 e-
+photons on the transistors it is [baseline rate] e- low (project row
+``baseline_rate``, listed and gating nothing).
+
+8. Verilog-A model
+==================
+
+This section is being written with the model. It will give the model's
+structure, its parameters from the block runs and its peak error against the
+transistors, [model peak error]% at worst.
+
+9. Drawn core
+=============
+
+The core ``csa_core`` is drawn by the gdstk script ``layout/csa_core.py``.
+The input device is drawn as eight fingers with end dummies inside a guard
+ring. The Krummenacher pair is a common centroid (B A A B) with shorted
+dummies in the well of its common source. CF and CTEST are unit cells
+beside the input. Magic and the kit's KLayout deck find no DRC errors, netgen finds an
+LVS match, and Magic extracts the capacitance for every bench. The core
+alone is signed off by ``signoff run signoff/csa_core.toml``, which also
+holds the loop margin on its extracted netlist. The core measures
+[core size] um.
+
+.. figure:: csa_core_layout.png
+   :width: 70%
+
+   Layout of ``csa_core``, rendered by ``layout/render.py``.
+
+10. Changes from the 40 nm counting pixels
+==========================================
+
+The Krummenacher feedback follows the counting pixels in 40 nm CMOS of
+"Self-presentation summary: development of integrated multichannel front-end
+electronics for the detection of high-intensity ionizing radiation" (AGH
+Krakow, in Polish), section 3 (modified Krummenacher feedback with a leakage
+path) and section 4.1 (PXF40, run at IKRUM of 60 to 230 nA). Caepix keeps
+the nominal IKRUM of 60 nA. The changes are listed below, each with its
+reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 26 32
+
+   * - Item
+     - 40 nm pixel (section 4.1)
+     - Caepix
+     - Reason
+   * - Devices
+     - 40 nm core devices
+     - 1.8 V devices of 150 nm minimum length, the Krummenacher pair, its
+       tail, the VREF stack and the replica in pfet_01v8_lvt
+     - These are the core devices of SKY130. The pfet_01v8 threshold near
+       1.0 V leaves no headroom for the pair at 1.7 V, so the low-threshold
+       device is used there.
+   * - Peaking time
+     - no shaper, a charge amplifier output about 20 ns long
+     - CR-RC shaper with tauI of 20 ns and tauO near 16 ns
+     - The 150 nm devices give less transconductance for their
+       capacitance, so the amplifier's own rise is slower. A shaper lets
+       the shaping time be chosen for noise, and the specification's rate
+       of 0.5 Mcps at 10% loss allows a dead time of about 200 ns.
+   * - CF
+     - 1.2 fF and a programmable part, a few fF in all
+     - 30 fF of six 5 fF cap_mim_m3_1 units
+     - MIM is the kit's capacitor with a known spread, and its unit is
+       near 5 fF. CF shares its unit with Cd, Cf and Co, so the zero tracks
+       tauF over the capacitor corners. At 30 fF the pair stays in its
+       small-signal range up to 8000 e-, and its channel delay stays well
+       below tauF.
+   * - Input stage
+     - PMOS-input folded cascode at 20 or 60 uA
+     - NMOS-input cascode at 30 uA with a PMOS current-source load
+     - The series-noise analysis favoured the NMOS. At 30 uA and gm/ID of
+       19 it reaches the transconductance with less gate capacitance than a
+       PMOS, which lowers the white series noise against the 150 fF
+       sensor. Its larger 1/f noise is carried in the noise budget.
+   * - Response
+     - bipolar with an overshoot in the FAST mode, unipolar in FAST_HC
+     - unipolar, the return pole cancelled by a replica of the pair
+     - A unipolar pulse crosses the threshold once, and a small photon
+       after a large one keeps its height (project row ``pulse_pair``).
+       The AC-coupled replica path costs a baseline shift under rate
+       (section 7).

@@ -6,11 +6,7 @@ detector on SKY130. It integrates the hole charge of a silicon sensor pixel
 cancels the feedback pole in a CR-RC shaper, and gives the pixel counter one
 CMOS pulse on HIT for each photon above a threshold that a 5-bit DAC trims
 pixel by pixel. The reference photon is 8 keV (2210 e-), the supply is 1.7 to
-1.9 V and the temperature range is -20 to 70 C. Every block is a hand-written
-SPICE subcircuit of the kit's devices, sized from gm/ID tables that the
-project sweeps. The charge amplifier core, with its Krummenacher network, CF
-and CTEST, is drawn by a gdstk script (`doc/csa_core_layout.png`), and the
-pixel is signed off on its extracted netlist.
+1.9 V and the temperature range is -20 to 70 C.
 
 ```
           TP --| CTEST                 +---------- CF -----------+
@@ -34,8 +30,9 @@ made by `signoff run signoff/caepix.toml` on the commit that carries this
 table, with the charge amplifier core (`csa_core`) drawn and extracted
 (capacitance only) and the shaper, discriminator and trim DAC as schematics
 with estimated wire loads. signoff labels such mixed runs "on the schematic";
-the figures below are extracted where the core is concerned. Every photon
-carries exactly its stated charge.
+the figures below are extracted where the core is concerned. The two model
+rows come from the Verilog-A model, whose parameters come from block runs on
+the extracted core. Every photon carries exactly its stated charge.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -50,26 +47,37 @@ carries exactly its stated charge.
 | Threshold dispersion at the middle code | printed | 215 e- rms | tt | extracted core |
 | Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.064% | tt | extracted core |
 | ENC (stretch) | at most 180 e- rms at tt | 147 e- rms | tt | extracted core |
-| Model peak against transistors | at most 5% | no model yet | | |
-| Rate at 10% count loss | at least 0.5 Mcps | no model yet | | |
+| Model peak against transistors | at most 5% | [model peak error]% | [model peak corner] | model |
+| Rate at 10% count loss | at least 0.5 Mcps | [rate tt] Mcps, tau [tau tt] ns | tt | model |
 | Residual 300 ns after an 8000 e- peak (project) | within 1% | -0.55% | ss_cold | extracted core |
 | Same, 30 mismatch samples (project) | within 1% | -0.68% | tt | extracted core |
 | Test pulse through CTEST against the current pulse (project) | within 3% at tt | +2.2% | tt | extracted core |
 | Recovery from 50 000 e- (project) | at most 30 us | 17.6 us | ss_hot | extracted core |
 | Undershoot after 8000 e- (project, listed) | at most 40 e- | 43 e- | ss_cold | extracted core |
 
-The drawn core alone is signed off by `signoff run signoff/csa_core.toml`:
-zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS
-match, and a loop margin of 100.1 deg or more at the five corners on its
-extracted netlist with the shaper's input as load. The open items, with
-their best figures, are listed in `signoff/pending`, which CI prints.
+The datasheet, `doc/datasheet.rst`, gives every row at every corner with its
+source, the pulse shapes, the noise contributions, the trim spread, the
+count-rate fit and the changes from the 40 nm counting pixels that the
+design follows.
+
+Every block is a hand-written SPICE subcircuit of the kit's devices, sized
+from gm/ID tables that the project sweeps. The charge amplifier core, with its
+Krummenacher network, CF and CTEST, is drawn by a gdstk script
+(`doc/csa_core_layout.png`), and the pixel is signed off on its extracted
+netlist. The drawn core alone is signed off by `signoff run
+signoff/csa_core.toml`: zero DRC errors in Magic's full rules and the kit's
+KLayout deck, an LVS match, and a loop margin of 100.1 deg or more at the five
+corners on its extracted netlist with the shaper's input as load. The open
+items, with their best figures, are listed in `signoff/pending`, which CI
+prints.
 
 ## Use
 
 The project needs the `signoff` command, ngspice, Magic, Netgen, KLayout,
-Python 3 with NumPy and gdstk 1.0.2, and the sky130A kit under `PDK_ROOT`
-(default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff` is
-signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+Python 3 with NumPy, gdstk 1.0.2 and matplotlib 3.9.2, and the sky130A kit
+under `PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS`
+from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is on
+the pending list.
 
 The pixel testbench at the typical corner, printing its figures:
 
@@ -87,6 +95,11 @@ return study, `make crossings` runs each block's shortest bench at the
 crossings of the ranges (outside CI), and `make bench BENCH=enc
 CORNER=ss_hot` runs one testbench at one corner.
 
+The datasheet's plots and its results table are written into `doc/` from a
+finished sign-off run, whose name is printed on each of them:
+
+    make plots RUN=build/signoff/caepix/spec LABEL="signoff run on commit 1234abc"
+
 ## Tree
 
 | Folder | Contents |
@@ -97,4 +110,4 @@ CORNER=ss_hot` runs one testbench at one corner.
 | `sizing/` | device sweep, table reader, block budgets and the sizing script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the project's own measurement and sizing code, their cases and the planted faults |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes, the layout picture, and the script that writes the plots and results table |
