@@ -171,12 +171,25 @@ def device_key(model, nodes, parameters):
     return (model, frozenset((drain, source)), gate, body) + size
 
 
+def copies(parameters):
+    """Devices that one schematic element stands for (mult or m, else 1)."""
+    value = parameters.get("mult", parameters.get("m", "1"))
+    try:
+        count = float(value)
+    except ValueError:
+        raise NoiseError("a multiplier of {} is not a number".format(value))
+    if count < 1 or count != int(count):
+        raise NoiseError("a multiplier of {} is not a whole count".format(value))
+    return int(count)
+
+
 def schematic_names(netlist_text, schematic_text):
     """Schematic instance of every renumbered MOS of an extracted block, {element: path}.
 
     A block whose devices keep their schematic names maps to nothing. Each
     extracted device takes the schematic device of the same model, nets and
-    size; fingers of one device share a key and are handed out in turn.
+    size; fingers of one device share a key and are handed out in turn, and
+    an element with mult=N stands for N drawn devices.
     """
     extracted = read_subcircuits(netlist_text)
     schematic = read_subcircuits(schematic_text)
@@ -190,7 +203,7 @@ def schematic_names(netlist_text, schematic_text):
             continue
         pool = {}
         for path, model, nodes, parameters in flat_devices(schematic, block):
-            pool.setdefault(device_key(model, nodes, parameters), []).append(path)
+            pool.setdefault(device_key(model, nodes, parameters), []).extend([path] * copies(parameters))
         for element, nodes, model, parameters in devices:
             candidates = pool.get(device_key(model, nodes, parameters))
             if candidates:

@@ -162,6 +162,20 @@ class Names(unittest.TestCase):
         self.assertEqual(merged["xpix.xcore.xamp.xinput*"][0], 2)
         self.assertEqual(merged["xpix.xcore.xamp.xload"][0], 1)
 
+    def test_multiplied_device_names_every_copy(self):
+        schematic = (CASES / "enc_schematic.spice").read_text().replace(
+            "W=2 L=2", "W=2 L=2 mult=3 m=3")
+        extracted = (CASES / "enc_extracted.spice").read_text().replace(
+            "C0 IN VSS 5f", "X8 OUT xamp_bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2\n"
+            "X9 VDD xamp_bias OUT VDD sky130_fd_pr__pfet_01v8 w=2 l=2\nC0 IN VSS 5f")
+        names = enc_post.schematic_names(extracted, schematic)
+        self.assertEqual([names[element] for element in ("x3", "x8", "x9")], ["xamp.xload"] * 3)
+
+    def test_multiplier_that_is_no_count_fails(self):
+        schematic = (CASES / "enc_schematic.spice").read_text().replace("W=2 L=2", "W=2 L=2 mult=2.5")
+        with self.assertRaises(NoiseError):
+            enc_post.schematic_names((CASES / "enc_extracted.spice").read_text(), schematic)
+
     def test_size_without_a_number_fails(self):
         text = (CASES / "enc_extracted.spice").read_text().replace("w=3 l=0.5", "w=3u5 l=0.5")
         with self.assertRaises(NoiseError):
