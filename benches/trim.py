@@ -128,7 +128,11 @@ class Session:
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=folder, env=environment,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.send([])
+        try:
+            self.send([])
+        except TrimError:
+            self.close()
+            raise
 
     def send(self, commands):
         for command in commands + ["echo " + SENTINEL]:
@@ -157,6 +161,8 @@ class Session:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
             self.process.wait(timeout=60)
+        self.process.stdin.close()
+        self.process.stdout.close()
         self.log.close()
 
 
@@ -172,9 +178,10 @@ def parse_value(lines, name):
     raise TrimError("no value for {}".format(name))
 
 
-def deck_text(header, netlist, pdk):
+def deck_text(header, netlist, pdk, title="Caepix trim search", sources=()):
+    """Whole-pixel deck with the injection source Iinj and any further sources."""
     return "\n".join([
-        "Caepix trim search",
+        title,
         ".include {}".format(header),
         ".include {}".format(netlist),
         ".include {}".format(ROOT / "cells/pixel.spice"),
@@ -182,6 +189,7 @@ def deck_text(header, netlist, pdk):
         ".include {}".format(ROOT / "benches/pixel_fixture.spice"),
         "Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel",
         "Iinj 0 IN pulse(0 0 {} {} {} {} 1)".format(INJECT_AT, EDGE, EDGE, WIDTH),
+        *sources,
         ".end",
         "",
     ])

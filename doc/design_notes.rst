@@ -208,6 +208,15 @@ The failures below were met on the shaper alone and then in the pixel.
      - Not fixed. ``tail_residual_mismatch`` holds tt. The single-unit
        Krummenacher tail and pair set tauF, while the replica averages six
        tail copies.
+   * - Under a 3 Mcps Poisson train of 2210 e- photons the SH baseline
+       sinks by about 350 e- within 30 us, and the time over the
+       half-energy threshold falls from 52 to 38 ns (``rate_train.py`` at
+       its defaults of 3 Mcps, seed 1 and 40 us, tt, extracted core,
+       outside CI).
+     - The same sag as the listed baseline case at 1 Mcps (85 to 151 e-),
+       which grows with the rate, from the AC coupling of the replica path.
+     - Not fixed. The count loss of the train includes it, and the model
+       must carry CC and the servo to see the same threshold under rate.
 
 2.1 Shaping time
 ----------------
