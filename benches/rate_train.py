@@ -10,11 +10,11 @@ from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 
-import rate  # noqa: E402
 import trim  # noqa: E402
+from model import rate  # noqa: E402
 from measure import MeasureError, read_columns  # noqa: E402
 
 RATE_HZ = 3e6               # 12 to 28% loss for a dead time of 45 to 110 ns

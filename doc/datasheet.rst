@@ -305,9 +305,51 @@ photons on the transistors it is [baseline rate] e- low (project row
 8. Verilog-A model
 ==================
 
-This section is being written with the model. It will give the model's
-structure, its parameters from the block runs and its peak error against the
-transistors, [model peak error]% at worst.
+The Verilog-A model ``model/caepix.va`` describes the charge amplifier, the
+Krummenacher network, the replica with its coupling capacitor and offset
+servo, the shaper and a smooth discriminator as continuous-time equations.
+It is compiled by OpenVAF and has no events, because OpenVAF compiles only
+continuous-time models. Python counts the hits from its HIT output. The
+model's terminals follow the pixel's nets, as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Terminal
+     - Function
+   * - ``in``
+     - Charge input, loaded by the sensor in the testbench
+   * - ``aout``
+     - Charge amplifier output, joined to FB as in the pixel
+   * - ``sum``, ``sha``, ``sh``
+     - Shaper virtual ground, amplifier output and output after Ro and Co
+   * - ``vth``, ``hit``
+     - Threshold input and discriminator output, from VSSA to VDDA
+   * - ``vdda``, ``vssa``
+     - Supplies, which set the levels of ``hit``
+
+The equations read like the circuit. The amplifier drives gm (V(in) - vin)
+into AOUT, which carries its own load and Cd into SUM, with CF from AOUT to
+IN. The Krummenacher pair returns imax tanh((V(aout) - vref)/vs) from IN,
+with vs = imax rf so that its small-signal resistance is rf, and a sink held
+on CKRUM by the leakage loop. The replica injects 2 krep imax tanh of the
+same overdrive into its output node, which is held by the servo conductance
+and coupled into SUM through CC. The shaper has Rf and Cf around a two-stage
+amplifier, then Ro and Co. HIT is VDDA/2 (1 + tanh((V(seen) - V(vth))/vsoft)),
+where ``seen`` is SH delayed by a 2 ns low-pass.
+
+The ``model`` and ``rate`` benches take the parameters at each corner from
+runs of the whole pixel on transistors, with the extracted core. They read
+the operating point and the responses from IN to AOUT and from AOUT to SH
+between 1 kHz and 1 GHz, and fit twelve parameters (cf, rf, gm, cload,
+gleak, cd, krep, rfs, gservo, gma, goa and ro) to both responses below
+30 MHz, on log-magnitude and phase. Nine parameters that the responses do
+not separate from the fitted ones are held at their design values (cin,
+gout, ckrum, cfs, cc, ca, gmo, goo and co), and imax is half the bench's
+IKRUM. The fit misses the transistors' responses by [misfit max]% rms at
+worst. The model's 2210 e- peak then lies within [model peak error]% of the
+transistors' at every corner, against the specification's 5%.
 
 9. Drawn core
 =============

@@ -755,3 +755,46 @@ over the four crossings, and the crossing where it falls.
 No block stopped working at a crossing. The undershoot at the ff crossing
 with high passives joins the listed undershoot case.
 
+
+8. Model and count rate
+=======================
+
+The Verilog-A model (``model/caepix.va``) carries the same nodes as the
+pixel between IN and HIT. Its parameters come from the ``model`` and ``rate``
+benches, which run the whole pixel on transistors at the corner, take the
+responses from IN to AOUT and from AOUT to SH, and fit the model's own
+linear equations to them below 30 MHz (``model/runner.py``). The table lists
+what failed on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first fit of the amplifier on its own drove CF towards zero and
+       missed the response by 6% rms (tt, ``model`` bench).
+     - AOUT is loaded by Cd into SUM, which is no virtual ground near the
+       shaper's crossover, so no lone capacitor on AOUT fits above 3 MHz.
+     - One fit of every node at once, from the pixel's responses. The misfit
+       is 0.7% rms at tt.
+   * - A one-stage shaper amplifier left the fit at 45% rms error in SH
+       above 5 MHz (tt).
+     - Its output impedance is that of the compensation capacitor, so it
+       could not drive Ro and Co as the two-stage amplifier does.
+     - A first stage into its own node and an output transconductance, as
+       in the cell.
+   * - A misspelt model parameter gave no error (unit test of the model
+       bench).
+     - ngspice prints only a warning for a parameter that the compiled
+       model does not have, and keeps the default.
+     - The runner fails on that warning.
+   * - With fixed trains from 0.5 to 6 Mcps the dead-time fit kept a 1.7%
+       residual at tt, but after a tenfold Rf the counts were refused as not
+       paralyzable (13.6% residual).
+     - The baseline sinks under rate, because the replica path is
+       AC-coupled, so at high load the pulses shrink and the loss grows
+       slower than exp(-NIN tau).
+     - The fitted trains sit at NIN tau from 0.02 to 0.25 of a first
+       estimate from a 2 Mcps train, around the 10% loss point.

@@ -71,11 +71,12 @@ BENCH_SOURCES = {
     "model":         MODEL,
 }
 
-# The rate bench runs the Verilog-A model alone; only these of its figures
-# are known here.
+# The rate bench fits the Verilog-A model's trains, and compares one of them
+# with the whole pixel on transistors; only these of its figures are known here.
 FIGURE_SOURCES = {
-    "rate.rate_mcps": MODEL,
-    "rate.tau_ns":    MODEL,
+    "rate.rate_mcps":           MODEL,
+    "rate.tau_ns":              MODEL,
+    "rate.train_loss_gap_pct":  MODEL,
 }
 
 SOURCE_TITLES = {

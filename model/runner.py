@@ -35,8 +35,9 @@ def run_ngspice(deck, folder):
     text = log.read_text()
     for line in text.splitlines():
         lowered = line.lower()
+        # ngspice only warns of a model parameter that it does not know
         if lowered.startswith("error") or "timestep too small" in lowered or "aborted" in lowered \
-                or "failed" in lowered and "meas" in lowered:
+                or "failed" in lowered and "meas" in lowered or "unrecognized parameter" in lowered:
             raise ModelError("{}: {}".format(deck.name, line.strip()))
     if result.returncode != 0:
         raise ModelError("{}: ngspice exited with {}".format(deck.name, result.returncode))
@@ -336,11 +337,13 @@ def model_card(fitted, values):
     return ".model caepix_fit caepix ({})".format(fields)
 
 
-def model_deck(card, osdi, sources, commands):
+def model_deck(card, osdi, sources, commands, vth=None):
+    """A model deck; HIT stays low unless vth is given."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     return "\n".join([
         "Caepix model run",
-        "Vdda VDDA 0 {}".format(os.environ.get("SIGNOFF_VDD", "1.8")),
-        "Vvth VTH 0 1.8",
+        "Vdda VDDA 0 {}".format(vdd),
+        "Vvth VTH 0 {:.6f}".format(vdd if vth is None else vth),
         "Cdet IN 0 {}".format(SENSOR),
         "Ileak 0 IN 1n",
         "Nmodel IN AOUT SUM SHA SH VTH HIT VDDA 0 caepix_fit",

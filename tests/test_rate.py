@@ -11,12 +11,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import rate  # noqa: E402
 import rate_train  # noqa: E402
-from rate import FitError  # noqa: E402
+from model import rate  # noqa: E402
+from model.rate import FitError  # noqa: E402
 from rate_train import RateError  # noqa: E402
 from tests.test_photons import read_back  # noqa: E402
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model.py             Verilog-A model against the transistors
+# agreement.py         Verilog-A model against the transistors
 # =============================================================================
 
 import os
@@ -17,14 +17,14 @@ def main():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        sys.exit("model.py: {} not set".format(", ".join(missing)))
+        sys.exit("agreement.py: {} not set".format(", ".join(missing)))
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         values, fitted, misfit, card, osdi = runner.fitted_model(
             folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["PDK_ROOT"])
         base, peak = runner.model_peak(folder, card, osdi)
     except (runner.ModelError, OSError, subprocess.SubprocessError) as error:
-        sys.exit("model.py: {}".format(error))
+        sys.exit("agreement.py: {}".format(error))
 
     for name in sorted(fitted):
         print("fit {:8s} {:.4e}".format(name, fitted[name]))

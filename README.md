@@ -73,7 +73,7 @@ prints.
 
 ## Use
 
-The project needs the `signoff` command, ngspice, Magic, Netgen, KLayout,
+The project needs the `signoff` command, ngspice, OpenVAF, Magic, Netgen, KLayout,
 Python 3 with NumPy, gdstk 1.0.2 and matplotlib 3.9.2, and the sky130A kit
 under `PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS`
 from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is on
@@ -107,6 +107,7 @@ finished sign-off run, whose name is printed on each of them:
 | `cells/` | one subcircuit a block: `csa`, `krummenacher`, `csa_core`, `shaper`, `discriminator`, `trim_dac`, `pixel` |
 | `layout/` | gdstk script of the drawn core and the script that renders its picture |
 | `benches/` | ngspice testbenches and the Python that measures their output |
+| `model/` | Verilog-A model, its fit to the transistors, Poisson trains and the dead-time fit |
 | `sizing/` | device sweep, table reader, block budgets and the sizing script |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the project's own measurement and sizing code, their cases and the planted faults |
