@@ -3,26 +3,23 @@
 # agreement.py         Verilog-A model against the transistors
 # =============================================================================
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model import runner
+from measure import command_environment  # noqa: E402
+from model import runner                 # noqa: E402
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("agreement.py: {} not set".format(", ".join(missing)))
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    environment = command_environment("agreement.py")
     try:
         values, fitted, misfit, card, osdi = runner.fitted_model(
-            folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["PDK_ROOT"])
-        base, peak = runner.model_peak(folder, card, osdi)
+            environment.folder, environment.header, environment.netlist, environment.pdk)
+        base, peak = runner.model_peak(environment.folder, card, osdi)
     except (runner.ModelError, OSError, subprocess.SubprocessError) as error:
         sys.exit("agreement.py: {}".format(error))
 

@@ -3,7 +3,6 @@
 # count_rate.py        count rate of the model under Poisson trains
 # =============================================================================
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import rate_train                   # noqa: E402
+from measure import command_environment  # noqa: E402
 from model import rate, runner      # noqa: E402
 
 PROBE_MCPS = [2, 0.2, 0.02]         # first trains, until one loses less than half its photons
@@ -57,15 +57,11 @@ def first_dead_time(photons, hits, duration):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("count_rate.py: {} not set".format(", ".join(missing)))
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    environment = command_environment("count_rate.py")
+    folder, vdd = environment.folder, environment.vdd
     try:
         values, fitted, misfit, card, osdi = runner.fitted_model(
-            folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["PDK_ROOT"])
+            folder, environment.header, environment.netlist, environment.pdk)
         base, peak = runner.model_peak(folder, card, osdi)
         vth = base + peak / 2
 
@@ -96,8 +92,7 @@ def main():
         tau = rate.paralyzable_tau(nin, nout)
 
         # one short train through the transistors and the model alike
-        train = rate_train.run_train(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                     os.environ["PDK_ROOT"], vdd)
+        train = rate_train.run_train(folder, environment.header, environment.netlist, environment.pdk, vdd)
         times = rate.poisson_train(rate_train.RATE_HZ, rate_train.DURATION, rate_train.SEED,
                                    start_s=rate_train.TRAIN_START)
         model_train_hits = model_hits(folder, card, osdi, vth, vdd, times, times[-1] + rate_train.TRAIN_END,

@@ -2,6 +2,7 @@
 # measure.py           edges, pulses and counts from waveforms
 # =============================================================================
 
+import collections
 import math
 import os
 import sys
@@ -265,3 +266,20 @@ def print_figures(script, figures):
     for name, value in result.items():
         print("{} = {:.6g}".format(name, value))
 
+
+
+CommandEnvironment = collections.namedtuple("CommandEnvironment", "folder header netlist pdk vdd")
+
+
+def command_environment(script):
+    """Run folder, header, netlist, PDK root and supply of a command bench, or exit."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit("{}: {} not set".format(script, ", ".join(missing)))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        sys.exit("{}: SIGNOFF_VDD is not a number".format(script))
+    return CommandEnvironment(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                              os.environ["SIGNOFF_NETLIST"], os.environ["PDK_ROOT"], vdd)

@@ -3,7 +3,6 @@
 # rate_train.py        Poisson train through the whole pixel
 # =============================================================================
 
-import os
 import subprocess
 import sys
 from collections import namedtuple
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
 from model import rate  # noqa: E402
-from measure import MeasureError, read_columns  # noqa: E402
+from measure import MeasureError, command_environment, read_columns  # noqa: E402
 
 RATE_HZ = 3e6               # 12 to 28% loss for a dead time of 45 to 110 ns
 DURATION = 40e-6
@@ -92,13 +91,10 @@ def train_hits(path, stop, vdd):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("rate_train.py: {} not set".format(", ".join(missing)))
+    environment = command_environment("rate_train.py")
     try:
-        result = run_train(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                           os.environ["PDK_ROOT"], float(os.environ["SIGNOFF_VDD"]))
+        result = run_train(environment.folder, environment.header, environment.netlist, environment.pdk,
+                           environment.vdd)
     except (RateError, ValueError) as error:
         sys.exit("rate_train.py: {}".format(error))
 

@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure import command_environment
+
 ROOT = Path(__file__).resolve().parents[1]
 
 REFERENCE_E = 2210
@@ -275,14 +277,10 @@ def run_sample(folder, header, netlist, pdk, vdd):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit("trim.py: {} not set".format(", ".join(missing)))
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    environment = command_environment("trim.py")
     try:
-        vth, code, known = run_sample(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                      os.environ["PDK_ROOT"], float(os.environ["SIGNOFF_VDD"]))
+        vth, code, known = run_sample(environment.folder, environment.header, environment.netlist,
+                                      environment.pdk, environment.vdd)
     except (TrimError, OSError, subprocess.SubprocessError) as error:
         sys.exit("trim.py: {}".format(error))
 

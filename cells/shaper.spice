@@ -55,14 +55,14 @@ XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfe
 * The replica output reaches SUM through CC alone, so none of the replica's
 * DC current or offset reaches Rf. A weak pair senses the output against the
 * mirror diode and returns the offset current, which sets a high-pass near
-* 10 us on the replica path. A slower servo needs a larger VSG, which would
-* push XOT out of saturation at ss_cold.
+* 20 us on the replica path. The slow corner comes from CC, because a weaker
+* servo needs a larger VSG, which would push XOT out of saturation at ss_cold.
 XOA1  servo_a        replica_diode  offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.42/30 in two, low gm at a VSG that leaves XOT saturated
 XOA2  replica_diode  replica_diode  servo_a        offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOX1  servo_x        replica_out    offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XOA
 XOX2  replica_out    replica_out    servo_x        offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOT   offset_source  VKRUM          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, servo range of IKRUM
-XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=20 m=20                                            $ CC 4.5 pF, twenty 225 fF plates
+XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=40 m=40                                            $ CC 9 pF, forty 225 fF plates, dip after 8000 e- near 30 e-
 
 * -----------------------------------------------------------------------------
 * Input network

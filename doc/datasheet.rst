@@ -204,9 +204,9 @@ its virtual ground SUM. The replica is twelve Krummenacher units a side
 with six copies of the Krummenacher tail, so its transconductance and the
 feedback resistance of the network come from one current and one device bin,
 and the zero that it forms stays on the return pole over temperature and
-process. The replica reaches SUM through CC (4.5 pF), and a slow servo
-returns its DC current, so neither leakage nor the replica's offset moves
-the baseline. Rf Cf (0.80 MOhm, 25 fF) sets tauI to 20 ns, and Ro Co
+process. The replica reaches SUM through CC (9 pF), and a servo with a 20 us
+corner returns its DC current, so neither leakage nor the replica's offset
+moves the baseline. Rf Cf (0.80 MOhm, 25 fF) sets tauI to 20 ns, and Ro Co
 (91 kOhm, 160 fF) with the discriminator's input sets tauO near 16 ns. CF,
 CTEST, Cd, Cf and Co are all units of one 5 fF cap_mim_m3_1 cell, so their
 ratios hold over the capacitor corners.

@@ -217,6 +217,28 @@ The failures below were met on the shaper alone and then in the pixel.
        which grows with the rate, from the AC coupling of the replica path.
      - Not fixed. The count loss of the train includes it, and the model
        must carry CC and the servo to see the same threshold under rate.
+   * - The dip below the baseline after a lone 8000 e- photon reached 43 e-
+       at ss_cold (``tail``) and 48 e- at the ff crossing with high
+       passives, against the project's listed 40 e-.
+     - The AC coupling returns the pulse's area over the servo's time
+       constant, so the dip is near that area over 10 us.
+     - CC doubled to 9 pF (forty plates), which moves the corner to about
+       20 us. The dip is 19 to 31 e- over the corners and 35 e- at the ff
+       crossing, the residual -0.23 to -0.40%, and the recovery from
+       50 000 e- 15.9 us at ss_hot (``tail``, ``overload`` and
+       ``crossings.toml`` runs of single corners, outside CI).
+   * - The baseline between photons of a steady 1 Mcps train sits 85 to
+       151 e- low (``pixel``), against the project's listed 40 e-.
+     - No path carries DC from AOUT into SUM, so the mean of SH must equal
+       its quiet level and the baseline sinks by the rate times the pulse
+       area (about 110 e- at 1 Mcps). A DC-coupled replica would halve it,
+       because the Krummenacher leakage loop takes the mean signal current
+       as leakage and returns half of it through the sink.
+     - Not fixed, listed. Doubling CC left -100.7 e- at tt (read 36 us into
+       the train, where a 20 us servo has settled to 84%), and a
+       DC-coupled replica in a scratch copy gave -57.0 e- at tt with its
+       offset moving the baseline by 71 mV. Only a baseline restorer or a
+       bipolar shape would meet 40 e-.
 
 2.1 Shaping time
 ----------------

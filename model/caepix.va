@@ -30,7 +30,7 @@ module caepix(in, aout, sum, sha, sh, vth, hit, vdda, vssa);
 
     // replica and offset servo
     parameter real krep    = 6     from (0:inf);    // replica tail over Krummenacher tail, Cd = 2 krep CF
-    parameter real cc      = 4.5p  from (0:inf);    // coupling capacitor into SUM
+    parameter real cc      = 9p    from (0:inf);    // coupling capacitor into SUM
     parameter real gservo  = 0.45u from (0:inf);    // servo conductance on the replica output
 
     // shaper

@@ -4,18 +4,22 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 
-REFERENCE_E = 2210
-ELECTRON = 1.602177e-19
-EDGE = 1e-9
-WIDTH = 4e-9
-INJECT_AT = 200e-9
-WATCH = 800e-9
+import trim  # noqa: E402
+
+REFERENCE_E = trim.REFERENCE_E
+ELECTRON = trim.ELECTRON
+EDGE = trim.EDGE
+WIDTH = trim.WIDTH
+INJECT_AT = trim.INJECT_AT
+WATCH = 800e-9                  # the whole pulse, for the shape beside the model's
 
 
 class ModelError(RuntimeError):
@@ -73,18 +77,18 @@ def photon_pulse(charge, start):
 # Transistor block runs
 # -----------------------------------------------------------------------------
 
+def peak_lines(step, prefix):
+    """A run of the injected photon and the measures of its SH baseline and top."""
+    return [
+        "tran {} {}".format(step, INJECT_AT + WATCH),
+        "meas tran {}base find v(xpix.sh) at={}".format(prefix, INJECT_AT - 10e-9),
+        "meas tran {}top max v(xpix.sh) from={} to={}".format(prefix, INJECT_AT, INJECT_AT + WATCH),
+    ]
+
+
 def transistor_deck(header, netlist, pdk):
-    return "\n".join([
-        "Caepix model characterisation",
-        ".include {}".format(header),
-        ".include {}".format(netlist),
-        ".include {}".format(ROOT / "cells/pixel.spice"),
-        ".include {}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice".format(pdk),
-        ".include {}".format(ROOT / "benches/pixel_fixture.spice"),
-        "Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel",
-        "Iac  0 IN dc 0 ac 1",
-        "Iinj 0 IN {}".format(photon_pulse(REFERENCE_E, INJECT_AT)),
-        "",
+    control = [
+        "Iac 0 IN dc 0 ac 1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -96,12 +100,7 @@ def transistor_deck(header, netlist, pdk):
         "let vth_rest = v(xpix.sh) + 0.03",
         "alter vvth dc = $&vth_rest",
         "op",
-        "echo \"op_in = $&v(in)\"",
-        "echo \"op_aout = $&v(xpix.aout)\"",
-        "echo \"op_vref = $&v(xpix.vref)\"",
-        "echo \"op_sum = $&v(xpix.sum)\"",
-        "echo \"op_sha = $&v(xpix.sha)\"",
-        "echo \"op_sh = $&v(xpix.sh)\"",
+    ] + ["echo \"{} = $&v({})\"".format(name, node) for name, node in OP_NODES] + [
         "",
         "* responses in place",
         "ac dec 20 1k 1g",
@@ -113,25 +112,23 @@ def transistor_deck(header, netlist, pdk):
         "wrdata response.dat z_re z_im h_re h_im",
         "",
         "* 2210 e- photon, threshold at half a coarse peak",
-        "tran 2n {}".format(INJECT_AT + WATCH),
-        "meas tran coarse_base find v(xpix.sh) at={}".format(INJECT_AT - 10e-9),
-        "meas tran coarse_top max v(xpix.sh) from={} to={}".format(INJECT_AT, INJECT_AT + WATCH),
+        trim.inject_command(REFERENCE_E),
+    ] + peak_lines("2n", "coarse_") + [
         "let vth_half = (coarse_base + coarse_top) / 2",
         "alter vvth dc = $&vth_half",
         "echo \"vth_half = $&vth_half\"",
-        "tran 0.2n {}".format(INJECT_AT + WATCH),
-        "meas tran base find v(xpix.sh) at={}".format(INJECT_AT - 10e-9),
-        "meas tran top max v(xpix.sh) from={} to={}".format(INJECT_AT, INJECT_AT + WATCH),
+    ] + peak_lines("0.2n", "") + [
         "let transistor_peak = top - base",
         "echo \"transistor_peak = $&transistor_peak\"",
         "wrdata pulse.dat v(xpix.sh) v(xpix.aout)",
         ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    return trim.deck_text(header, netlist, pdk, title="Caepix model characterisation", sources=control)
 
 
-OP_NAMES = ["op_in", "op_aout", "op_vref", "op_sum", "op_sha", "op_sh"]
+OP_NODES = [("op_in", "in"), ("op_aout", "xpix.aout"), ("op_vref", "xpix.vref"), ("op_sum", "xpix.sum"),
+            ("op_sha", "xpix.sha"), ("op_sh", "xpix.sh")]
+OP_NAMES = [name for name, _ in OP_NODES]
 
 
 def read_response(path):
@@ -169,7 +166,7 @@ HELD = {
     "gout":  0.5e-6,    # the Krummenacher return hides the amplifier's DC gain
     "ckrum": 10e-12,    # the response fixes gleak/ckrum
     "cfs":   25e-15,    # the response fixes rfs cfs and cd/cfs
-    "cc":    4.5e-12,   # the response fixes gservo/cc
+    "cc":    9e-12,     # the response fixes gservo/cc
     "ca":    100e-15,   # the response fixes gma/ca
     "gmo":   50e-6,     # the response fixes gma gmo/goa
     "goo":   0.2e-6,

@@ -21,7 +21,7 @@ DEVICES = [
 
     # offset servo
     Device(CELL, "XOA1", "pfet_01v8_lvt", length=20, width=0.42,
-           reason="with XOA2 a 0.42/30 stack: low gm, servo time near 10 us on CC, VSG that leaves XOT saturated"),
+           reason="with XOA2 a 0.42/30 stack: low gm, servo time near 20 us on CC, VSG that leaves XOT saturated"),
     Device(CELL, "XOA2", "pfet_01v8_lvt", length=10, width=0.42,
            reason="drain end of the XOA stack"),
     Device(CELL, "XOX1", "pfet_01v8_lvt", length=20, width=0.42,

@@ -2,9 +2,11 @@
 # test_measure.py      edges, counts and levels on known waveforms
 # =============================================================================
 
+import os
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -256,3 +258,23 @@ class Linearity(unittest.TestCase):
             measure.inl_percent([(1000, 0.03), (2000, 0.06)])
         with self.assertRaises(MeasureError):
             measure.inl_percent([(1000, 0.09), (2000, 0.06), (3000, 0.03)])
+
+
+class CommandEnvironment(unittest.TestCase):
+
+    SET = {"SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+           "PDK_ROOT": "/pdk", "SIGNOFF_VDD": "1.7"}
+
+    def test_complete_environment(self):
+        with unittest.mock.patch.dict(os.environ, self.SET):
+            environment = measure.command_environment("bench.py")
+        self.assertEqual(environment.folder, Path("/run"))
+        self.assertEqual(environment.netlist, "/run/cells.spice")
+        self.assertEqual(environment.vdd, 1.7)
+
+    def test_missing_or_garbled_environment_exits(self):
+        for name, value in (("SIGNOFF_NETLIST", ""), ("SIGNOFF_VDD", "1.7V")):
+            with unittest.mock.patch.dict(os.environ, dict(self.SET, **{name: value})):
+                with self.assertRaises(SystemExit) as caught:
+                    measure.command_environment("bench.py")
+            self.assertIn("bench.py", str(caught.exception))

@@ -211,6 +211,23 @@ class ReadBack(unittest.TestCase):
                                  commands=[trim.inject_command(charge)])
             self.assertCharges(measured, [charge])
 
+    def test_model_photon(self):
+        from model import runner
+        for charge in (2210, 8000):
+            source = ["Iinj 0 IN {}".format(runner.photon_pulse(charge, runner.INJECT_AT))]
+            measured = read_back(source, windows_after([runner.INJECT_AT]), runner.INJECT_AT + 0.1e-6)
+            self.assertCharges(measured, [charge])
+
+    def test_model_characterisation(self):
+        from model import runner
+        deck = runner.transistor_deck("header", "netlist", "pdk")
+        source = [line for line in deck.splitlines() if line.startswith("Iinj")]
+        command = [line for line in deck.splitlines() if line.startswith("alter @iinj")]
+        self.assertEqual((len(source), len(command)), (1, 1))
+        measured = read_back(source, windows_after([runner.INJECT_AT]), runner.INJECT_AT + 0.1e-6,
+                             commands=command)
+        self.assertCharges(measured, [runner.REFERENCE_E])
+
 
 if __name__ == "__main__":
     unittest.main()
