@@ -38,8 +38,8 @@ core ``csa_core``. The shaper, discriminator and trim DAC are schematics with
 estimated wire loads. Every block is a hand-written SPICE subcircuit of the
 kit's devices, sized from gm/ID tables that the project sweeps.
 
-The main figures are listed below. Section 3 gives every figure at every
-corner, with its limit and source.
+The main figures are listed below, from the CI run of commit be0722b.
+Section 3 gives every figure at every corner, with its limit and source.
 
 .. list-table::
    :header-rows: 1
@@ -49,25 +49,25 @@ corner, with its limit and source.
      - Value
      - Source
    * - Charge gain at the shaper peak
-     - [gain tt] uV/e- at tt, [gain range] over the corners
+     - 27.8 uV/e- at tt, 23.2 to 33.1 over the corners
      - extracted core
    * - ENC
-     - [enc tt] e- rms at tt, [enc max] at worst
+     - 147.3 e- rms at tt, 166.3 at worst
      - extracted core
    * - Time over a half-energy threshold
-     - [tot tt] ns at tt, [tot max] at worst
+     - 51.9 ns at tt, 69.9 at worst
      - extracted core
    * - Threshold dispersion after trim
-     - [trimmed tt] e- rms
+     - 14.4 e- rms
      - extracted core
    * - Analog power
-     - [power tt] uW at tt
+     - 96.4 uW at tt
      - extracted core
    * - Input rate at 10% count loss
-     - [rate tt] Mcps at tt
+     - 2.11 Mcps at tt
      - model
    * - Model peak against the transistors
-     - [model peak error]% at worst
+     - 0.79% at worst
      - model
 
 2. Pins and biasing
@@ -148,8 +148,8 @@ baseline must lie within 1.2 mV (40 e-) of its operating point and the
 3. Electrical characteristics
 =============================
 
-Every figure comes from ``signoff run signoff/caepix.toml`` at the five
-corners below. Mismatch rows use 30 fixed-seed samples at tt.
+Every figure comes from ``signoff run signoff/caepix.toml`` in the CI run
+of commit be0722b, at the five corners below. Mismatch rows use 30 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -213,11 +213,12 @@ ratios hold over the capacitor corners.
 
 The plot below shows SH after the first 2210 e- photon of the pixel
 testbench's photon train at every corner, with its baseline taken off. The
-peak comes [peak time tt] ns after the photon at tt, and the time over a
-half-energy threshold is [tot tt] ns at tt. AOUT returns with a 1/e time of
-[return tt] ns at tt for both 2210 and 8000 e-. 300 ns after the peak of a
-lone 8000 e- photon, SH stays within [residual range] of that peak over the
-corners (project row ``tail_residual``, limit 1%).
+peak comes 36 ns after the photon at tt, and the time over a
+half-energy threshold is 51.9 ns at tt. AOUT returns with a 1/e time of
+141 ns at tt for both 2210 and 8000 e-. From 300 ns after the peak of a
+lone 8000 e- photon, the largest deviation of SH from its baseline is -0.23
+to -0.40% of that peak over the corners (project row ``tail_residual``,
+limit 1%).
 
 .. figure:: pulse_shapes.png
    :width: 100%
@@ -240,7 +241,7 @@ white and 1/f parts. The parallel noise comes from the Krummenacher network,
 whose leakage sink, pair and tail reach IN directly. The shaper's input pair
 and the replica's mirror add noise at SUM.
 
-ENC is [enc tt] e- rms at tt and [enc max] e- rms at [enc max corner]. The
+ENC is 147.3 e- rms at tt and 166.3 e- rms at ss_hot. The
 plot below gives the total at each corner with the largest contributions by
 device. A name that ends in an asterisk stands for all units of one stack or
 array, summed in power.
@@ -256,7 +257,7 @@ array, summed in power.
 
 The threshold is set by VTH against the shaper baseline, and the trim DAC
 moves the baseline by sinking a binary-weighted current from SUM. The DAC
-has 31 steps of one LSB near 1.7 nA, about [lsb e] e- at the typical gain.
+has 31 steps of one LSB near 1.7 nA, about 50 e- at the typical gain.
 Its unit cells are repeated instances, so each unit takes its own mismatch
 draw.
 
@@ -268,8 +269,8 @@ which HIT first crosses VDDA/2, found by bisection to 4 e-. The code whose
 threshold lies closest to 1105 e- is picked, and its neighbours are measured
 to confirm it.
 
-At the middle code (16) the spread is [untrimmed tt] e- rms. After trim it
-is [trimmed tt] e- rms, with codes [codes used] in use. The histogram below
+At the middle code (16) the spread is 215.3 e- rms. After trim it
+is 14.4 e- rms, with codes 10 to 26 in use. The histogram below
 shows both.
 
 .. figure:: trim_histogram.png
@@ -288,8 +289,17 @@ fitted against the input rate NIN to the paralyzable form
 NOUT = NIN exp(-NIN tau). The input rate at 10% count loss is then
 -ln(0.9)/tau.
 
-The fit gives tau = [tau tt] ns and [rate tt] Mcps at 10% count loss. The
-plot shows the mean rates of the trains, the fit and the 10% loss point.
+A first train at 2 Mcps gives a first estimate of tau, and the six fitted
+trains are placed at NIN tau from 0.02 to 0.25 of it, around the 10% loss
+point. Each train holds about 3000 photons (at most 4 ms of photons), with
+its own fixed seed. At higher load the baseline sinks enough to shrink the
+pulses, and the loss no longer follows the paralyzable form. A fit whose
+largest relative residual exceeds 5% is refused, so the bench fails rather
+than print a rate.
+
+The fit gives tau = 49.9 ns and 2.11 Mcps at 10% count loss, with a largest
+residual of 1.8%. The plot shows the mean rates of the trains, the fit and
+the 10% loss point.
 
 .. figure:: count_rate.png
    :width: 100%
@@ -297,10 +307,21 @@ plot shows the mean rates of the trains, the fit and the 10% loss point.
    Counted against input rate at tt, Verilog-A model with parameters from
    the extracted core.
 
+The same bench runs one 40 us Poisson train at 3 Mcps (seed 1, 116
+photons) through the whole pixel on transistors and through the model. The
+transistors count 97 photons (16.4% loss) and the model 99 (14.7% loss),
+which is held within 5 points by the listed row ``train_loss_agreement``.
+
 Under a steady rate the baseline between pulses sits below its quiet level,
-because the replica path is AC-coupled. Under 1 Mcps of periodic 2210 e-
-photons on the transistors it is [baseline rate] e- low (project row
-``baseline_rate``, listed and gating nothing).
+because the replica path is AC-coupled and the mean of SH must equal its
+quiet level. Under 1 Mcps of periodic 2210 e- photons on the transistors it
+is 77 to 129 e- low (project row ``baseline_rate``, listed and gating
+nothing). This is the rate times the pulse area, and only a baseline
+restorer would hold it within the listed 40 e-.
+
+A planted fault gives Co the plate of CC, so tauO grows to about 650 ns. The
+model then counts 0.26 Mcps at 10% loss, and ``count_rate`` fails, as the
+fault check of the same CI run shows.
 
 8. Verilog-A model
 ==================
@@ -347,9 +368,52 @@ gleak, cd, krep, rfs, gservo, gma, goa and ro) to both responses below
 30 MHz, on log-magnitude and phase. Nine parameters that the responses do
 not separate from the fitted ones are held at their design values (cin,
 gout, ckrum, cfs, cc, ca, gmo, goo and co), and imax is half the bench's
-IKRUM. The fit misses the transistors' responses by [misfit max]% rms at
-worst. The model's 2210 e- peak then lies within [model peak error]% of the
-transistors' at every corner, against the specification's 5%.
+IKRUM. The fit misses the transistors' responses by 1.1% rms at
+worst. The model's 2210 e- peak then lies within 0.79% of the
+transistors' at every corner, against the specification's 5%, as the
+following table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Transistors (mV)
+     - Model (mV)
+     - Difference (%)
+     - Response misfit (% rms)
+   * - tt
+     - 61.53
+     - 61.22
+     - -0.50
+     - 0.75
+   * - ss_cold
+     - 51.63
+     - 51.72
+     - +0.17
+     - 0.64
+   * - ss_hot
+     - 51.26
+     - 51.17
+     - -0.17
+     - 0.65
+   * - ff_cold
+     - 73.15
+     - 72.75
+     - -0.55
+     - 0.89
+   * - ff_hot
+     - 70.30
+     - 69.75
+     - -0.79
+     - 1.08
+
+The transistor column is the 2210 e- peak of the whole pixel with VTH at
+half its peak, from the same bench, and it agrees with the pixel testbench's
+gain. The pulses that the bench leaves in its run folder also agree in
+shape. The model's peak comes within 0.2 ns of the transistors' (36.1 ns at
+tt, 46.3 ns at ss_hot, 27.7 ns at ff_cold), and its width at half height
+within 0.2 ns (48.4, 65.6 and 34.8 ns).
 
 9. Drawn core
 =============
@@ -362,7 +426,7 @@ beside the input. Magic and the kit's KLayout deck find no DRC errors, netgen fi
 LVS match, and Magic extracts the capacitance for every bench. The core
 alone is signed off by ``signoff run signoff/csa_core.toml``, which also
 holds the loop margin on its extracted netlist. The core measures
-[core size] um.
+42.7 by 77.4 um.
 
 .. figure:: csa_core_layout.png
    :width: 70%

@@ -10,7 +10,7 @@ designed, by reviewers who worked concrete cases through it by hand. A second
 review of the plan found three more cases, which are listed as S1 to S3. The
 table gives each failing case, its severity, the fix or the reason for none,
 the run or test that covers it and its status. The status figures come from
-``signoff run signoff/caepix.toml`` on the commit that carries this table,
+``signoff run signoff/caepix.toml`` in the CI run of commit be0722b,
 with the core drawn and extracted and the other blocks as schematics, unless
 another run is named. Listed cases are rows of the project's own
 configuration that are printed and gate nothing.
@@ -42,9 +42,9 @@ configuration that are printed and gate nothing.
      - ``tail_residual`` and ``tail_residual_mismatch`` (binding) and
        ``undershoot`` (listed) in ``tail``, ``pulse_pair`` (listed) in
        ``pixel``, every corner.
-     - Residual -0.33 to -0.55% over the corners and -0.68 to +0.54% over
-       30 mismatch samples at tt. Undershoot 27 to 43 e- within 12 us,
-       missed at ss_cold. The pulse pair is counted at every corner.
+     - Residual -0.23 to -0.40% over the corners and -0.56 to +0.69% over
+       30 mismatch samples at tt. Undershoot 19 to 31 e- within 12 us once
+       CC was doubled. The pulse pair is counted at every corner.
    * - 3
      - The gain budget left out the amplifier's rise and the MIM spread, so
        ss_hot fell to 19 to 21 uV/e-.
@@ -61,7 +61,7 @@ configuration that are printed and gate nothing.
      - Cd and the replica feed the virtual ground SUM; the second pole is a
        passive Ro Co.
      - ``csa_loop`` and ``gain``, every corner.
-     - Fixed. Margin 100.1 degrees or more.
+     - Fixed. Margin 100.2 degrees or more.
    * - 5
      - Fifteen long replica units loaded AOUT with up to 1.8 pF, and a
        short replica drifted against the pair over temperature.
@@ -111,7 +111,8 @@ configuration that are printed and gate nothing.
      - serious
      - The model drives its transconductance into the loaded AOUT.
      - ``model_agreement``.
-     - Not built yet; on the pending list.
+     - Met. The model's 2210 e- peak lies within 0.79% of the transistors'
+       at every corner.
    * - 11
      - CTEST gives 70.8 mV per 2210 e-; the 1/f noise of the input device
        is near 55 e-; the RF CF zero costs margin.
@@ -190,7 +191,7 @@ The figures come from the same run as those of section 1.
      - ``tail_residual_mismatch``, ``servo_headroom`` and ``servo_range``
        (binding, 30 fixed-seed samples at tt) and their corner rows in
        ``tail``.
-     - Fixed. Residual -0.68 to +0.54% over 30 samples, servo tail at
+     - Fixed. Residual -0.56 to +0.69% over 30 samples, servo tail at
        least 328 mV above VDSAT over the samples and 120 mV at ss_cold.
    * - R3
      - The leakage sink gave 138 e- of ENC, and the margin at ss_hot was
@@ -220,7 +221,8 @@ The figures come from the same run as those of section 1.
      - serious
      - A lone 8000 e- photon watched for 12 us.
      - ``undershoot`` (listed) in ``tail``, every corner.
-     - Still open and listed: 27 to 43 e- against 40, missed at ss_cold.
+     - Met after CC was doubled to 9 pF: 19 to 31 e- against 40, and 35 e-
+       at the ff crossing with high passives.
    * - R6
      - The leakage rows compared operating points of an AC-coupled chain
        and read 0 by construction.
@@ -229,7 +231,7 @@ The figures come from the same run as those of section 1.
        listed.
      - ``gain_leakage_0na``, ``residual_leakage_0na`` and their 5 nA
        twins in ``leakage``, every corner.
-     - Fixed. Gain within 0.25%, residual -0.30 to -0.55%.
+     - Fixed. Gain within 0.25%, residual -0.23 to -0.40%.
    * - R7
      - The loop gain sat near 1.2 to 1.4 from 20 to 100 MHz at ss_cold,
        and large signals had not been shown.
@@ -239,8 +241,8 @@ The figures come from the same run as those of section 1.
      - ``overload_recovery`` (30 us) and ``overload_ringing`` in
        ``overload``; ``csa_phase_margin`` and ``csa_margin_6db`` in
        ``csa_loop`` on the extracted core, every corner.
-     - Fixed. Back within 1% in 9.6 to 17.6 us with one baseline crossing;
-       margin 100.1 deg, and 80.3 deg or more within 6 dB of unity.
+     - Fixed. Back within 1% in 7.4 to 15.9 us with one baseline crossing;
+       margin 100.2 deg, and 80.3 deg or more within 6 dB of unity.
    * - R8
      - The trim switch comment gave 14 nA where bit 4 carries more; the
        discriminator's input device and the shaper's load had little

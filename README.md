@@ -26,13 +26,14 @@ pixel by pixel. The reference photon is 8 keV (2210 e-), the supply is 1.7 to
 The table below gives the worst figure over the five corners (tt; ss at
 1.7 V, -20 and 70 C; ff at 1.9 V, -20 and 70 C) of each row of the
 specification, and of the main rows that the project adds. Every figure was
-made by `signoff run signoff/caepix.toml` on the commit that carries this
-table, with the charge amplifier core (`csa_core`) drawn and extracted
+made by `signoff run signoff/caepix.toml` in the CI run of commit be0722b,
+with the charge amplifier core (`csa_core`) drawn and extracted
 (capacitance only) and the shaper, discriminator and trim DAC as schematics
 with estimated wire loads. signoff labels such mixed runs "on the schematic";
-the figures below are extracted where the core is concerned. The two model
-rows come from the Verilog-A model, whose parameters come from block runs on
-the extracted core. Every photon carries exactly its stated charge.
+the figures below are extracted where the core is concerned. The model rows
+come from the Verilog-A model, whose parameters come from runs of the pixel
+on transistors, with the extracted core, at the same corner. Every photon
+carries exactly its stated charge.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -41,19 +42,32 @@ the extracted core. Every photon carries exactly its stated charge.
 | Charge gain at the shaper peak | 20 to 40 uV/e- | 23.2 to 33.1 uV/e- | ss_hot, ff_cold | extracted core |
 | Time over a half-energy threshold | at most 200 ns | 69.9 ns | ss_hot | extracted core |
 | ENC | at most 250 e- rms | 166 e- rms | ss_hot | extracted core |
-| Charge amplifier phase margin | at least 55 deg | 100.1 deg | ss_cold | extracted core |
+| Charge amplifier phase margin | at least 55 deg | 100.2 deg | ss_cold | extracted core |
 | Shaper phase margin | at least 55 deg | 68.4 deg | ff_cold | extracted core |
 | Threshold dispersion after trim, 30 samples | at most 40 e- rms | 14.4 e- rms | tt | extracted core |
 | Threshold dispersion at the middle code | printed | 215 e- rms | tt | extracted core |
-| Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.064% | tt | extracted core |
+| Peak INL, 1000 to 8000 e- (stretch) | at most 2% | 0.074% | tt | extracted core |
 | ENC (stretch) | at most 180 e- rms at tt | 147 e- rms | tt | extracted core |
-| Model peak against transistors | at most 5% | [model peak error]% | [model peak corner] | model |
-| Rate at 10% count loss | at least 0.5 Mcps | [rate tt] Mcps, tau [tau tt] ns | tt | model |
-| Residual 300 ns after an 8000 e- peak (project) | within 1% | -0.55% | ss_cold | extracted core |
-| Same, 30 mismatch samples (project) | within 1% | -0.68% | tt | extracted core |
+| Model peak against transistors | at most 5% | 0.79% | ff_hot | model |
+| Rate at 10% count loss | at least 0.5 Mcps | 2.11 Mcps, tau 49.9 ns | tt | model |
+| Residual 300 ns after an 8000 e- peak (project) | within 1% | -0.40% | ss_cold | extracted core |
+| Same, 30 mismatch samples (project) | within 1% | +0.69% | tt | extracted core |
 | Test pulse through CTEST against the current pulse (project) | within 3% at tt | +2.2% | tt | extracted core |
-| Recovery from 50 000 e- (project) | at most 30 us | 17.6 us | ss_hot | extracted core |
-| Undershoot after 8000 e- (project, listed) | at most 40 e- | 43 e- | ss_cold | extracted core |
+| Recovery from 50 000 e- (project) | at most 30 us | 15.9 us | ss_hot | extracted core |
+| Undershoot after 8000 e- (project, listed) | at most 40 e- | 31 e- | ss_cold | extracted core |
+| Baseline under 1 Mcps (project, listed) | within 40 e- | -129 e-, missed | ss_cold | extracted core |
+| Loss of a 3 Mcps train, model less transistors (project, listed) | within 5 points | -1.7 points | tt | model and extracted core |
+
+The model's 2210 e- peak stands beside the transistors' at every corner in
+the table below, from the same run.
+
+| Corner | Transistors (mV) | Model (mV) | Difference |
+|---|---|---|---|
+| tt | 61.53 | 61.22 | -0.50% |
+| ss_cold | 51.63 | 51.72 | +0.17% |
+| ss_hot | 51.26 | 51.17 | -0.17% |
+| ff_cold | 73.15 | 72.75 | -0.55% |
+| ff_hot | 70.30 | 69.75 | -0.79% |
 
 The datasheet, `doc/datasheet.rst`, gives every row at every corner with its
 source, the pulse shapes, the noise contributions, the trim spread, the
@@ -66,7 +80,7 @@ Krummenacher network, CF and CTEST, is drawn by a gdstk script
 (`doc/csa_core_layout.png`), and the pixel is signed off on its extracted
 netlist. The drawn core alone is signed off by `signoff run
 signoff/csa_core.toml`: zero DRC errors in Magic's full rules and the kit's
-KLayout deck, an LVS match, and a loop margin of 100.1 deg or more at the five
+KLayout deck, an LVS match, and a loop margin of 100.2 deg or more at the five
 corners on its extracted netlist with the shaper's input as load. The open
 items, with their best figures, are listed in `signoff/pending`, which CI
 prints.
