@@ -56,40 +56,48 @@ def first_dead_time(photons, hits, duration):
     return -np.log(hits / photons) / nin
 
 
+def fitted_dead_time(train):
+    """Dead time and fit residual of the model, and the fitted (NIN, NOUT) pairs.
+
+    train(rate_hz, duration, seed, name) gives the photons and hits of one
+    Poisson train. The fitted rates sit around the 10% loss point of a first
+    estimate, where the baseline that sinks under rate still leaves the count
+    paralyzable.
+    """
+    for mcps in PROBE_MCPS:
+        duration = PROBE_PHOTONS / (mcps * 1e6)
+        photons, hits = train(mcps * 1e6, duration, SEED, "probe")
+        print("probe {:.2f} Mcps: {:5d} photons, {:5d} hits".format(mcps, photons, hits))
+        if hits > photons / 2:
+            break
+    first_tau = first_dead_time(photons, hits, duration)
+    print("first dead time {:.1f} ns".format(first_tau * 1e9))
+
+    rows = []
+    for index, load in enumerate(LOADS):
+        rate_hz = load / first_tau
+        duration = min(PHOTONS / rate_hz, LONGEST)
+        photons, hits = train(rate_hz, duration, SEED + 1 + index, "train_{}".format(index))
+        rows.append((photons / duration, hits / duration))
+        print("train {:5.2f} Mcps: {:5d} photons, {:5d} hits".format(rate_hz / 1e6, photons, hits))
+    nin, nout = (np.array(column) for column in zip(*rows))
+    tau, residual = rate.paralyzable_tau(nin, nout)
+    return tau, residual, nin, nout
+
+
 def main():
     environment = command_environment("count_rate.py")
     folder, vdd = environment.folder, environment.vdd
     try:
-        values, fitted, misfit, card, osdi = runner.fitted_model(
-            folder, environment.header, environment.netlist, environment.pdk)
+        _, _, _, card, osdi = runner.fitted_model(folder, environment.header, environment.netlist, environment.pdk)
         base, peak = runner.model_peak(folder, card, osdi)
         vth = base + peak / 2
 
-        # The fitted rates sit around the 10% loss point of a first estimate,
-        # where the baseline that sinks under rate still leaves the count
-        # paralyzable.
-        for mcps in PROBE_MCPS:
-            duration = PROBE_PHOTONS / (mcps * 1e6)
-            times = rate.poisson_train(mcps * 1e6, duration, SEED)
-            hits = model_hits(folder, card, osdi, vth, vdd, times, rate.START + duration + 1e-6, "probe")
-            print("probe {:.2f} Mcps: {:5d} photons, {:5d} hits".format(mcps, len(times), hits))
-            if hits > len(times) / 2:
-                break
-        first_tau = first_dead_time(len(times), hits, duration)
-        print("first dead time {:.1f} ns".format(first_tau * 1e9))
+        def model_train(rate_hz, duration, seed, name):
+            times = rate.poisson_train(rate_hz, duration, seed)
+            return len(times), model_hits(folder, card, osdi, vth, vdd, times, rate.START + duration + 1e-6, name)
 
-        rows = []
-        for index, load in enumerate(LOADS):
-            rate_hz = load / first_tau
-            duration = min(PHOTONS / rate_hz, LONGEST)
-            times = rate.poisson_train(rate_hz, duration, SEED + 1 + index)
-            stop = rate.START + duration + 1e-6
-            hits = model_hits(folder, card, osdi, vth, vdd, times, stop, "train_{}".format(index))
-            rows.append((len(times) / duration, hits / duration))
-            print("train {:5.2f} Mcps: {:5d} photons, {:5d} hits".format(rate_hz / 1e6, len(times), hits))
-        nin, nout = (np.array(column) for column in zip(*rows))
-        tau, residual = rate.fit_paralyzable(nin, nout)
-        tau = rate.paralyzable_tau(nin, nout)
+        tau, residual, nin, nout = fitted_dead_time(model_train)
 
         # one short train through the transistors and the model alike
         train = rate_train.run_train(folder, environment.header, environment.netlist, environment.pdk, vdd)
@@ -100,7 +108,6 @@ def main():
     except (runner.ModelError, rate.FitError, rate_train.RateError, ValueError, OSError,
             subprocess.SubprocessError) as error:
         sys.exit("count_rate.py: {}".format(error))
-
     with open(folder / "rate_curve.csv", "w") as handle:
         handle.write("nin_mcps,nout_mcps\n")
         for measured_in, measured_out in zip(nin, nout):

@@ -298,7 +298,9 @@ largest relative residual exceeds 5% is refused, so the bench fails rather
 than print a rate.
 
 The fit gives tau = 49.9 ns and 2.11 Mcps at 10% count loss, with a largest
-residual of 1.8%. The plot shows the mean rates of the trains, the fit and
+residual of 1.8%. The trains' statistical error is seen on a synthetic
+paralyzable counter driven through the same rates and seeds: its fitted
+dead time is 0.93 of the true one (``tests/test_count_rate.py``). The plot shows the mean rates of the trains, the fit and
 the 10% loss point.
 
 .. figure:: count_rate.png

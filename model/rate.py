@@ -192,12 +192,12 @@ def fit_paralyzable(nin, nout, iterations=100):
 
 
 def paralyzable_tau(nin, nout, bound=RESIDUAL_BOUND):
-    """Dead time of a fit whose largest relative residual stays within bound."""
+    """Dead time and largest relative residual of a fit whose residual stays within bound."""
     tau, residual = fit_paralyzable(nin, nout)
     if residual > bound:
         raise FitError("the counts are not paralyzable: largest residual {:.1%} against {:.1%}"
                        .format(residual, bound))
-    return tau
+    return tau, residual
 
 
 def rate_at_loss(tau, loss=0.1):

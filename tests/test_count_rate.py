@@ -2,6 +2,8 @@
 # test_count_rate.py   first dead time and the model's hit count
 # =============================================================================
 
+import contextlib
+import io
 import shutil
 import sys
 import tempfile
@@ -14,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import count_rate  # noqa: E402
-from model import runner  # noqa: E402
+from model import rate, runner  # noqa: E402
 
 
 class FirstDeadTime(unittest.TestCase):
@@ -33,6 +35,34 @@ class FirstDeadTime(unittest.TestCase):
         for hits in (2000, 0, 2100):
             with self.assertRaises(runner.ModelError):
                 count_rate.first_dead_time(2000, hits, 1e-3)
+
+
+def synthetic(dead_time, counted=None):
+    """A train function of a counter of known dead time, in place of the model."""
+    def train(rate_hz, duration, seed, name):
+        times = rate.poisson_train(rate_hz, duration, seed)
+        return times.size, counted(times) if counted else 1 + int(np.sum(np.diff(times) > dead_time))
+    return train
+
+
+class FittedDeadTime(unittest.TestCase):
+
+    def test_paralyzable_counter_is_recovered(self):
+        for dead_time in (50e-9, 400e-9):
+            with contextlib.redirect_stdout(io.StringIO()):
+                tau, residual, nin, nout = count_rate.fitted_dead_time(synthetic(dead_time))
+            # The bench's seeds and about 3000 photons a train give 0.93 and
+            # 0.94 of the true dead time, which is their statistical error.
+            self.assertAlmostEqual(tau / dead_time, 1, delta=0.1)
+            self.assertLess(residual, rate.RESIDUAL_BOUND)
+            # the fitted trains straddle the 10% loss point
+            self.assertLess(min(1 - nout / nin), 0.1)
+            self.assertGreater(max(1 - nout / nin), 0.1)
+
+    def test_counter_that_never_loses_fails(self):
+        with contextlib.redirect_stdout(io.StringIO()):
+            with self.assertRaises(runner.ModelError):
+                count_rate.fitted_dead_time(synthetic(0, counted=lambda times: times.size))
 
 
 class ModelHits(unittest.TestCase):

@@ -244,7 +244,7 @@ class Fit(unittest.TestCase):
         tau, residual = rate.fit_paralyzable(nin, nout)
         self.assertAlmostEqual(tau / DEAD_TIME, 1.0, delta=0.03)
         self.assertLess(residual, rate.RESIDUAL_BOUND)
-        self.assertAlmostEqual(rate.paralyzable_tau(nin, nout), tau)
+        self.assertAlmostEqual(rate.paralyzable_tau(nin, nout)[0], tau)
         # 0.958 Mcps for 110 ns
         self.assertAlmostEqual(rate.rate_at_loss(tau) / 0.9578e6, 1.0, delta=0.03)
 
