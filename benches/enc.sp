@@ -8,7 +8,9 @@ Caepix ENC: noise at the shaper output over the charge gain
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/pixel_fixture.spice
 
-Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
+Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
+
+.param range = 0        $ Krummenacher range: 0 at the IKRUM pin current, 1 at four times it
 
 * KLU gives wrong .noise results here, so the sparse solver is kept
 .option sparse

@@ -9,7 +9,9 @@ Caepix pixel: start-up, idle power, gain, photon train, baseline
 
 .include benches/pixel_fixture.spice
 
-Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
+Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
+
+.param range = 0        $ Krummenacher range: 0 at the IKRUM pin current, 1 at four times it
 
 * -----------------------------------------------------------------------------
 * Photons

@@ -49,6 +49,10 @@ Rtrim2  T2     TRIM2  1k
 Rtrim3  T3     TRIM3  1k
 Rtrim4  T4     TRIM4  1k
 
+* Krummenacher range from its register output
+Vrange  RNG    0      pwl(0 {start*vdd*range} {ramp} {vdd*range})
+Rrange  RNG    RANGE  1k
+
 * test pulse, a step of tp_step through CTEST when tp_on is 1
 Vtp     TPS    0      pwl(0 0 {ttp} 0 {ttp+edge} {tp_on*tp_step})
 Rtp     TPS    TP     50

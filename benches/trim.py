@@ -123,8 +123,12 @@ class Session:
     """ngspice in pipe mode, fed one command block at a time."""
 
     def __init__(self, deck, folder):
-        (folder / ".spiceinit").write_text(
-            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
+        # The session's own start-up file replaces signoff's, so it starts
+        # from signoff's lines and adds its own.
+        inherited = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+        if not os.environ.get("SPICE_USERINIT_DIR") or not inherited.is_file():
+            raise TrimError("no start-up file from signoff in SPICE_USERINIT_DIR")
+        (folder / ".spiceinit").write_text(inherited.read_text() + "set num_threads=1\nset numdgt=10\n")
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
         self.log = open(folder / "session.log", "w")
         self.process = subprocess.Popen(
@@ -189,7 +193,8 @@ def deck_text(header, netlist, pdk, title="Caepix trim search", sources=()):
         ".include {}".format(ROOT / "cells/pixel.spice"),
         ".include {}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice".format(pdk),
         ".include {}".format(ROOT / "benches/pixel_fixture.spice"),
-        "Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel",
+        "Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel",
+        ".param range = 0",
         "Iinj 0 IN pulse(0 0 {} {} {} {} 1)".format(INJECT_AT, EDGE, EDGE, WIDTH),
         *sources,
         ".end",

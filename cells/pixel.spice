@@ -2,7 +2,7 @@
 * pixel.spice          Caepix pixel front end, top level
 * =============================================================================
 
-.subckt pixel IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA
+.subckt pixel IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA
 
 * core, loop closed at AOUT
 Xcore   IN TP AOUT AOUT IBCSA IKRUM VKRUM VREF VDDA VSSA          csa_core
