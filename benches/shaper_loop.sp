@@ -16,6 +16,8 @@ Xshaper  AOUT SUM SHA SHFB SH VKRUM VREF IBSH IBL VDDA VSSA            shaper
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SUM IDAC VDDA VSSA         trim_dac
 Xdisc    SH VTH HIT IBDISC VDDA VSSA                              discriminator
 
+.param range = 0        $ Krummenacher range: 0 at the IKRUM pin current, 1 at four times it
+
 Cw_aout  AOUT   VSSA  5f     $ estimated wire load, as in the pixel
 Cw_sum   SUM    VSSA  3f     $ estimated wire load, as in the pixel
 Cw_sh    SH     VSSA  3f     $ estimated wire load, as in the pixel
