@@ -420,7 +420,8 @@ within 0.2 ns (48.4, 65.6 and 34.8 ns).
 9. Drawn core
 =============
 
-The core ``csa_core`` is drawn by the gdstk script ``layout/csa_core.py``.
+The core ``csa_core`` is drawn by the gdstk script ``layout/csa_core.py``,
+which places and wires devices drawn by the helpers of ``layout/devices.py``.
 The input device is drawn as eight fingers with end dummies inside a guard
 ring. The Krummenacher pair is a common centroid (B A A B) with shorted
 dummies in the well of its common source. CF and CTEST are unit cells

@@ -119,7 +119,7 @@ finished sign-off run, whose name is printed on each of them:
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block: `csa`, `krummenacher`, `csa_core`, `shaper`, `discriminator`, `trim_dac`, `pixel` |
-| `layout/` | gdstk script of the drawn core and the script that renders its picture |
+| `layout/` | gdstk script of the drawn core, the device helpers it draws with, and the script that renders its picture |
 | `benches/` | ngspice testbenches and the Python that measures their output |
 | `model/` | Verilog-A model, its fit to the transistors, Poisson trains and the dead-time fit |
 | `sizing/` | device sweep, table reader, block budgets and the sizing script |
