@@ -423,10 +423,11 @@ within 0.2 ns (48.4, 65.6 and 34.8 ns).
 The core ``csa_core`` is drawn by the gdstk script ``layout/csa_core.py``,
 which places and wires devices drawn by the helpers of ``layout/devices.py``.
 The input device is drawn as eight fingers with end dummies inside a guard
-ring. The Krummenacher pair is a common centroid (B A A B) with shorted
-dummies in the well of its common source. CF and CTEST are unit cells
-beside the input. Magic and the kit's KLayout deck find no DRC errors, netgen finds an
-LVS match, and Magic extracts the capacitance for every bench. The core
+ring. The Krummenacher pair is a common centroid (B A A B) in the well of its
+common source, and its diffusion runs on through a shorted dummy at each end.
+CF and CTEST are unit cells beside the input. Magic and the kit's KLayout
+deck find no DRC errors, netgen finds an LVS match, and Magic extracts the
+capacitance for every bench. The core
 alone is signed off by ``signoff run signoff/csa_core.toml``, which also
 holds the loop margin on its extracted netlist. The core measures
 42.7 by 77.4 um.

@@ -613,9 +613,9 @@ and ``tail`` benches with the extracted core in place of its schematic.
        leak and their body on common. The gate heads, the well tap and the
        FB strap lay in a well 1.8 um tall, and the short units' leak heads
        stood 0.21 um below it.
-     - Each dummy is a 1 um gate on its own diffusion with every terminal on
-       common. A li strap under the row joins the common columns to the
-       dummies and to an n-tap at each end, so the well is 0.96 um tall and
+     - Each dummy was drawn as a 1 um gate on its own diffusion with every
+       terminal on common. A li strap under the row joins the common columns
+       to an n-tap at each end, so the well is 0.96 um tall and
        the heads stand outside it. The short units moved down 0.48 um, and
        leak reaches their heads from a riser left of the well. Common
        carries 7.6 fF, and the bench gives -0.41% and 33 e-.
@@ -623,6 +623,18 @@ and ``tail`` benches with the extracted core in place of its schematic.
        and the amplifier's rail, once the short units moved down.
      - The two implants stood 20 nm apart.
      - psdm is drawn across the gap.
+   * - The outer FB units of the pair ended their diffusion 0.36 um past the
+       gate, at the leak columns, while the VREF units' diffusion ran on.
+       The halves of the pair then differ in length-of-diffusion stress,
+       which the extraction does not see.
+     - The end dummies stood on diffusions of their own.
+     - The pair's diffusion runs on through a 1 um dummy at each end, with
+       gate, source and drain on leak, so every pair gate has a 0.36 um
+       contacted region and another gate on both sides. LVS drops the
+       shorted dummies. The taps stand 0.27 um beyond the new ends, and the
+       well is 1.26 um shorter. Common carries 7.1 fF and leak 0.8 fF more,
+       and ``tail`` gives a residual of -0.30% and an undershoot of 24 e- at
+       tt.
 
 6. Filter capacitors
 ====================

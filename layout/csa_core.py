@@ -197,7 +197,7 @@ HOLD_GAP = 840        # CAPM spacing between hold plates
 
 
 PAIR_DUMMY = 1000     # dummy gate length
-PAIR_BREAK = 270      # diffusion spacing at either end of the pair
+PAIR_BREAK = 270      # diffusion to tap at either end of the pair
 PAIR_FOOT  = 130      # poly past diffusion on the side without heads
 PAIR_STRAP = 30       # gap from the poly ends to the common strap
 PAIR_WELL  = 360      # well below the diffusion, strap included
@@ -206,11 +206,11 @@ PAIR_WELL  = 360      # well below the diffusion, strap included
 def pair_row(d, x, y):
     """Krummenacher pair as BAAB in the well of its common source, heads above.
 
-    IN is the one drain column in the middle. A shorted dummy on common stands
-    on its own diffusion at each end, with an n-tap beyond it, and a li strap
-    under the row joins the pair's common columns to the dummies and the taps.
-    The well covers only the diffusions and the strap, so the gate heads stand
-    outside it. Returns the pins and the right tap as (x0, y0, x1, y1).
+    IN is the one drain column in the middle. The diffusion runs on through a
+    shorted dummy on leak at each end, with an n-tap beyond it, and a li strap
+    under the row joins the pair's common columns to the taps. The well covers
+    only the diffusion and the strap, so the gate heads stand outside it.
+    Returns the pins and the right tap as (x0, y0, x1, y1).
     """
     width, length = 420, 4000
     nets = ["leak", "common", "IN", "common", "leak"]
@@ -244,33 +244,34 @@ def pair_row(d, x, y):
         pins.heads.append((bar0, bar1, (h0 + h1) // 2))
         start = index
 
-    # dummies and taps, every terminal on common
-    # The dummies only give the outer gates a poly neighbour, since the break
-    # already ends the pair's diffusion at the leak columns, and a short gate
-    # keeps the well short.
-    span = 2 * SD_CONTACT + PAIR_DUMMY
-    left = x - PAIR_BREAK - span
-    right = end + PAIR_BREAK
-    taps = []
-    for x0 in (left, right):
-        d.box("diff", x0, y, x0 + span, top)
-        xs = [x0 + SD_CONTACT // 2, x0 + span - SD_CONTACT // 2]
-        for xc in xs:
-            contact(d, xc, y, top, metal=False)
-            li_tie(d, xc, strap0, h1 - 80)
-        g0 = x0 + SD_CONTACT
+    # dummies on the pair's diffusion, every terminal on leak
+    # Without them the outer FB units would end their diffusion at the leak
+    # columns while the VREF units' diffusion runs on. They sit on leak, as a
+    # dummy on common would be a device between common and leak.
+    reach = PAIR_DUMMY + SD_CONTACT
+    left, right = x - reach, end + reach
+    d.box("diff", left, y, x, top)
+    d.box("diff", end, y, right, top)
+    for g0, outer, inner in ((x - PAIR_DUMMY, left + SD_CONTACT // 2, pins.columns[0][1]),
+                             (end, right - SD_CONTACT // 2, pins.columns[-1][1])):
+        contact(d, outer, y, top, metal=False)
+        for xc in (outer, inner):
+            li_tie(d, xc, y + 45, h1 - 80)
         d.box("poly", g0, y - PAIR_FOOT, g0 + PAIR_DUMMY, h1)
         head_contacts(d, g0, g0 + PAIR_DUMMY, h0, h1)
-        d.box("li", xs[0] - 85, h0 + 80, xs[1] + 85, h1 - 80)
-    for x0 in (left - PAIR_BREAK - 410, right + span + PAIR_BREAK):
+        d.box("li", min(outer, inner) - 85, h0 + 80, max(outer, inner) + 85, h1 - 80)
+
+    # n-taps beyond the dummies
+    taps = []
+    for x0 in (left - PAIR_BREAK - 410, right + PAIR_BREAK):
         tap(d, "n", x0, y - 180, x0 + 410, top, metal=False)
         li_tie(d, x0 + 205, strap0, y)
         taps.append((x0, y - 180, x0 + 410, top))
 
     # strap, implants and well
     d.box("li", taps[0][0] + 120, strap0, taps[1][2] - 120, strap1)
-    d.box("psdm", left - IMPLANT, y - IMPLANT, right + span + IMPLANT, top + IMPLANT)
-    d.box("lvtn", left - LVT, y - LVT, right + span + LVT, top + LVT)
+    d.box("psdm", left - IMPLANT, y - IMPLANT, right + IMPLANT, top + IMPLANT)
+    d.box("lvtn", left - LVT, y - LVT, right + LVT, top + LVT)
     d.box("nwell", taps[0][0] - 180, y - PAIR_WELL, taps[1][2] + 180, top + 180)
     return pins, taps[1]
 
