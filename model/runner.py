@@ -352,7 +352,9 @@ def model_deck(card, osdi, sources, commands, vth=None):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=10",
+        # Steps near two close photon edges reach 1e-17 s in a millisecond
+        # train, so times need 15 digits to stay distinct in the file.
+        "option numdgt=15",
     ] + commands + [".endc", ".end", ""])
 
 
