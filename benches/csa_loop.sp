@@ -17,8 +17,8 @@ Caepix charge amplifier loop gain
 * Pixel blocks, cut between AOUT and FB
 * -----------------------------------------------------------------------------
 
-Xcore    IN TP AOUT FB IBCSA IKRUM VKRUM VREF VDDA VSSA                csa_core
-Xshaper  AOUT SUM SHA SHA SH VKRUM VREF IBSH IBL VDDA VSSA             shaper
+Xcore    IN TP AOUT FB IBCSA IKRUM VKRUM VREF SERVO RANGE VDDA VSSA          csa_core
+Xshaper  AOUT SUM SHA SHA SH VKRUM VREF SERVO IBSH IBL VDDA VSSA       shaper
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SUM IDAC VDDA VSSA         trim_dac
 Xdisc    SH VTH HIT IBDISC VDDA VSSA                              discriminator
 
@@ -29,6 +29,7 @@ Cw_sum   SUM    VSSA  3f     $ estimated wire load, as in the pixel
 Cw_sh    SH     VSSA  3f     $ estimated wire load, as in the pixel
 Cw_vkrum VKRUM  VSSA  5f     $ estimated wire load, as in the pixel
 Cw_vref  VREF   VSSA  5f     $ estimated wire load, as in the pixel
+Cw_servo SERVO  VSSA  5f     $ estimated wire load, as in the pixel
 
 * Middlebrook's double injection: a series voltage run and a shunt current
 * run at the cut, combined as T = (Tv Ti - 1)/(Tv + Ti + 2). The probe is a

@@ -1,4 +1,4 @@
-Caepix leakage: gain and tail at 0, 1 and 5 nA of sensor leakage
+Caepix leakage: gain and tail at 0, 1 and 5 nA of sensor leakage, and 50 nA at RANGE = 1
 * =============================================================================
 * leakage.sp           gain and 8000 e- tail against sensor leakage
 * =============================================================================
@@ -11,6 +11,22 @@ Caepix leakage: gain and tail at 0, 1 and 5 nA of sensor leakage
 Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
 
 .param range = 0        $ Krummenacher range: 0 at the IKRUM pin current, 1 at four times it
+.csparam range_setting = range   $ the node RANGE would hide a vector named range
+
+* -----------------------------------------------------------------------------
+* Sink margin
+* -----------------------------------------------------------------------------
+
+* Copies of the top units of both sink stacks, driven from the core's own
+* node voltages, give VDSAT by name, since the extracted core renumbers its
+* devices while its nets keep their names.
+Esinkdrain   sink_drain   0  IN                        0  1
+Esinkgate    sink_gate    0  xpix.xcore.xfeedback.leak 0  1
+Esinksource  sink_source  0  xpix.xcore.xfeedback.sink1 0 1
+Xsinkcopy    sink_drain   sink_gate  sink_source  0  sky130_fd_pr__nfet_01v8  W=0.5  L=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+Erangegate   range_gate   0  xpix.xcore.xfeedback.leak_range  0  1
+Erangesource range_source 0  xpix.xcore.xfeedback.sink_range1 0  1
+Xrangecopy   sink_drain   range_gate range_source 0  sky130_fd_pr__nfet_01v8  W=1.5  L=1  ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * -----------------------------------------------------------------------------
 * Photon
@@ -28,7 +44,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xpix.sh) v(xpix.aout)
+save v(xpix.sh) v(xpix.aout) v(sink_drain) v(sink_source) v(range_source)
+echo "$&range_setting" > range.txt
 
 * Each run sets the sensor model and the threshold after its reset, since a
 * reset restores both. A saturation current of 1 fA stands for no leakage.
@@ -108,6 +125,49 @@ let t_end = tphoton + watch
 tran 3n $&t_end 0 3n
 wrdata tail_5na.dat v(xpix.sh)
 echo "$&tphoton 8000" > tail_5na_photon.txt
+
+* 50 nA at RANGE = 1: reference photon, 8000 e-, then both margins
+if range_setting > 0.5
+  alterparam qphoton = 2210
+  reset
+  altermod sensor is = 50n
+  alter vvth dc = $threshold
+  let t_end = tphoton + 0.6u
+  tran 0.5n $&t_end 0 0.5n
+  wrdata reference_50na.dat v(xpix.sh)
+  echo "$&tphoton 2210" > reference_50na_photon.txt
+  alterparam qphoton = 8000
+  reset
+  altermod sensor is = 50n
+  alter vvth dc = $threshold
+  let t_end = tphoton + watch
+  tran 3n $&t_end 0 3n
+  wrdata tail_50na.dat v(xpix.sh)
+  echo "$&tphoton 8000" > tail_50na_photon.txt
+
+  reset
+  altermod sensor is = 50n
+  alter vvth dc = $threshold
+  op
+  let sink_vds = v(sink_drain) - v(sink_source)
+  let range_vds = v(sink_drain) - v(range_source)
+  let sink_vdsat = @m.xsinkcopy.msky130_fd_pr__nfet_01v8[vdsat]
+  let range_vdsat = @m.xrangecopy.msky130_fd_pr__nfet_01v8[vdsat]
+  if sink_vdsat <= 0 | range_vdsat <= 0
+    echo "leakage: no VDSAT from the sink copies"
+    quit 1
+  end
+  let sink_margin_mv = (sink_vds - sink_vdsat) * 1e3
+  let range_margin_mv = (range_vds - range_vdsat) * 1e3
+  if range_margin_mv < sink_margin_mv
+    let sink_margin_mv = range_margin_mv
+  end
+  let servo_vds = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let servo_vdsat = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let servo_margin_50na_mv = (abs(servo_vds) - abs(servo_vdsat)) * 1e3
+  echo "sink_margin_mv = $&sink_margin_mv"
+  echo "servo_margin_50na_mv = $&servo_margin_50na_mv"
+end
 
 * quiescent AOUT against 1 nA
 let aout_shift_0na_mv = ($aout_0na - $aout_1na) * 1e3

@@ -11,8 +11,8 @@ Caepix shaper loop gain
 * Pixel blocks, cut between SHA and SHFB
 * -----------------------------------------------------------------------------
 
-Xcore    IN TP AOUT AOUT IBCSA IKRUM VKRUM VREF VDDA VSSA              csa_core
-Xshaper  AOUT SUM SHA SHFB SH VKRUM VREF IBSH IBL VDDA VSSA            shaper
+Xcore    IN TP AOUT AOUT IBCSA IKRUM VKRUM VREF SERVO RANGE VDDA VSSA        csa_core
+Xshaper  AOUT SUM SHA SHFB SH VKRUM VREF SERVO IBSH IBL VDDA VSSA      shaper
 Xtrim    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SUM IDAC VDDA VSSA         trim_dac
 Xdisc    SH VTH HIT IBDISC VDDA VSSA                              discriminator
 
@@ -23,6 +23,7 @@ Cw_sum   SUM    VSSA  3f     $ estimated wire load, as in the pixel
 Cw_sh    SH     VSSA  3f     $ estimated wire load, as in the pixel
 Cw_vkrum VKRUM  VSSA  5f     $ estimated wire load, as in the pixel
 Cw_vref  VREF   VSSA  5f     $ estimated wire load, as in the pixel
+Cw_servo SERVO  VSSA  5f     $ estimated wire load, as in the pixel
 
 * series source and shunt current at the cut, switched between two AC runs
 Vprobe   SHFB    SHA     dc 0  ac 0

@@ -58,10 +58,19 @@ alterparam qphoton = 8000
 reset
 alter vvth dc = $threshold
 op
-let tail_vds = @m.xpix.xshaper.xot.msky130_fd_pr__pfet_01v8_lvt[vds]
-let tail_vdsat = @m.xpix.xshaper.xot.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* The tail is seven parallel units on one drain, so one unit gives the margin.
+let tail_vds = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let tail_vdsat = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let servo_margin_mv = (abs(tail_vds) - abs(tail_vdsat)) * 1e3
-let servo_share = abs(@m.xpix.xshaper.xox1.msky130_fd_pr__pfet_01v8_lvt[id]) / abs(@m.xpix.xshaper.xot.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = 0
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot2.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot3.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot4.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot5.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot6.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot7.msky130_fd_pr__pfet_01v8_lvt[id])
+let servo_share = abs(@m.xpix.xshaper.xox1.msky130_fd_pr__pfet_01v8_lvt[id]) / tail_id
 echo "servo_margin_mv = $&servo_margin_mv"
 echo "servo_share = $&servo_share"
 

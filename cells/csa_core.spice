@@ -2,11 +2,11 @@
 * csa_core.spice       charge amplifier core with CF and CTEST
 * =============================================================================
 
-.subckt csa_core IN TP AOUT FB IBCSA IKRUM VKRUM VREF VDDA VSSA
+.subckt csa_core IN TP AOUT FB IBCSA IKRUM VKRUM VREF SERVO RANGE VDDA VSSA
 
 * amplifier and feedback
 Xamplifier  IN  AOUT  IBCSA  VDDA  VSSA          csa
-Xfeedback   IN  FB    IKRUM  VKRUM VREF  VDDA  VSSA    krummenacher
+Xfeedback   IN  FB    IKRUM  VKRUM VREF  SERVO RANGE VDDA  VSSA    krummenacher
 
 * CF hangs on FB with the Krummenacher input, so that a probe between AOUT
 * and FB opens every feedback path of the amplifier.

@@ -2,7 +2,7 @@
 * krummenacher.spice   Krummenacher feedback, leakage path, VREF stack
 * =============================================================================
 
-.subckt krummenacher IN FB IKRUM VKRUM VREF VDDA VSSA
+.subckt krummenacher IN FB IKRUM VKRUM VREF SERVO RANGE VDDA VSSA
 
 * pair and tail, wells on the common source
 XTAIL         common   VKRUM    VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail copy, IKRUM
@@ -10,6 +10,10 @@ XREF1         IN       VREF     common   common   sky130_fd_pr__pfet_01v8_lvt W=
 XREF2         IN       VREF     common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFB1          leak     FB       common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Krummenacher unit, matched to XREF
 XFB2          leak     FB       common   common   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* range select
+XRANGEN       range_b  RANGE    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=0.42  L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static inverter, minimum size
+XRANGEP       range_b  RANGE    VDDA     VDDA     sky130_fd_pr__pfet_01v8     W=0.84  L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS width for the hole mobility
 
 * leakage path, held on CKRUM
 * The sink's noise reaches IN in full. Long units alone are quiet below 1 MHz,
@@ -49,6 +53,43 @@ XSINKLONG5    sink14   leak     VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=
 XCKRUM1       VSSA     leak     VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=20    L=20  ad=5.8 as=5.8 pd=40.58 ps=40.58 $ CKRUM with XCKRUM2, 5.78 pF at ff_hot
 XCKRUM2       VSSA     leak     VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=20    L=20  ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* leakage path, three more units a stack at RANGE = 1
+* The switched stacks' gates meet leak through XLEAKPASS, so no switch sits in
+* IN and the sink copy's drain stays on IN in both ranges. At RANGE = 0 their
+* gates rest on VSSA, and CKRUM sees only the pass device's junction.
+XLEAKPASS     leak_range RANGE  leak     VSSA     sky130_fd_pr__nfet_01v8     W=0.42  L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate switch, long for low off leakage from leak
+XLEAKOFF      leak_range range_b VSSA    VSSA     sky130_fd_pr__nfet_01v8     W=0.42  L=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the switched gates off
+XDIODERANGE1  leak     leak_range diode_range1 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three units in one, same density as the diode stack
+XDIODERANGE2  diode_range1 leak_range diode_range2 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE3  diode_range2 leak_range diode_range3 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE4  diode_range3 leak_range diode_range4 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE5  diode_range4 leak_range diode_range5 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE6  diode_range5 leak_range diode_range6 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE7  diode_range6 leak_range diode_range7 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE8  diode_range7 leak_range diode_range8 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE9  diode_range8 leak_range diode_range9 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE10 diode_range9 leak_range diode_range10 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE11 diode_range10 leak_range diode_range11 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long units, three in one
+XDIODERANGE12 diode_range11 leak_range diode_range12 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE13 diode_range12 leak_range diode_range13 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE14 diode_range13 leak_range diode_range14 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDIODERANGE15 diode_range14 leak_range VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE1   IN       leak_range sink_range1 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of the switched diode stack
+XSINKRANGE2   sink_range1 leak_range sink_range2 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE3   sink_range2 leak_range sink_range3 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE4   sink_range3 leak_range sink_range4 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE5   sink_range4 leak_range sink_range5 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE6   sink_range5 leak_range sink_range6 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE7   sink_range6 leak_range sink_range7 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE8   sink_range7 leak_range sink_range8 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE9   sink_range8 leak_range sink_range9 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE10  sink_range9 leak_range sink_range10 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=1    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE11  sink_range10 leak_range sink_range11 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long units, three in one
+XSINKRANGE12  sink_range11 leak_range sink_range12 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE13  sink_range12 leak_range sink_range13 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE14  sink_range13 leak_range sink_range14 VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSINKRANGE15  sink_range14 leak_range VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=1.5   L=20   ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * tail bias
 * The pin diode and its copy are stacks of long units, which are quiet below
 * the VKRUM filter's corner, where their noise reaches the tail.
@@ -62,6 +103,27 @@ XMIRROR2      mirror1  IKRUM    mirror2  VSSA     sky130_fd_pr__nfet_01v8     W=
 XMIRROR3      mirror2  IKRUM    mirror3  VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIRROR4      mirror3  IKRUM    mirror4  VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIRROR5      mirror4  IKRUM    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE1   VKRUM       IKRUM  mirror_range1_1 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three more unit copies, 4 IKRUM into the VKRUM diode at RANGE = 1
+XMIRRORRANGE2   mirror_range1_1 IKRUM  mirror_range1_2 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE3   mirror_range1_2 IKRUM  mirror_range1_3 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE4   mirror_range1_3 IKRUM  mirror_range1_4 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE5   mirror_range1_4 IKRUM  mirror_switch VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE6   VKRUM       IKRUM  mirror_range2_1 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE7   mirror_range2_1 IKRUM  mirror_range2_2 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE8   mirror_range2_2 IKRUM  mirror_range2_3 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE9   mirror_range2_3 IKRUM  mirror_range2_4 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE10  mirror_range2_4 IKRUM  mirror_switch VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE11  VKRUM       IKRUM  mirror_range3_1 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE12  mirror_range3_1 IKRUM  mirror_range3_2 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE13  mirror_range3_2 IKRUM  mirror_range3_3 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE14  mirror_range3_3 IKRUM  mirror_range3_4 VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORRANGE15  mirror_range3_4 IKRUM  mirror_switch VSSA  sky130_fd_pr__nfet_01v8  W=1    L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIRRORSWITCH mirror_switch RANGE VSSA VSSA     sky130_fd_pr__nfet_01v8     W=0.42  L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source switch for all three copies, drop under a millivolt
+XSERVO1       SERVO    IKRUM    servo1   VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unswitched 1:1 copy, IKRUM to the shaper's servo bias
+XSERVO2       servo1   IKRUM    servo2   VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSERVO3       servo2   IKRUM    servo3   VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSERVO4       servo3   IKRUM    servo4   VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSERVO5       servo4   IKRUM    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=1     L=20  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKRUM         VKRUM    VKRUM    VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VKRUM diode
 XHOLDKRUM1    VKRUM    VDDA                       sky130_fd_pr__cap_mim_m3_1      W=13    L=13                          $ VKRUM hold with three more plates, 1.21 pF at ff
 XHOLDKRUM2    VKRUM    VDDA                       sky130_fd_pr__cap_mim_m3_1      W=13    L=13
@@ -76,6 +138,22 @@ XSTACKSINK2   stack1   IKRUM    stack2   VSSA     sky130_fd_pr__nfet_01v8     W=
 XSTACKSINK3   stack2   IKRUM    stack3   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSTACKSINK4   stack3   IKRUM    stack4   VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSTACKSINK5   stack4   IKRUM    VSSA     VSSA     sky130_fd_pr__nfet_01v8     W=0.5   L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE1    VREF        IKRUM  stack_range1_1 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ three more unit copies, 120 nA at RANGE = 1
+XSTACKRANGE2    stack_range1_1 IKRUM  stack_range1_2 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE3    stack_range1_2 IKRUM  stack_range1_3 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE4    stack_range1_3 IKRUM  stack_range1_4 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE5    stack_range1_4 IKRUM  stack_switch VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE6    VREF        IKRUM  stack_range2_1 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE7    stack_range2_1 IKRUM  stack_range2_2 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE8    stack_range2_2 IKRUM  stack_range2_3 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE9    stack_range2_3 IKRUM  stack_range2_4 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE10   stack_range2_4 IKRUM  stack_switch VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE11   VREF        IKRUM  stack_range3_1 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE12   stack_range3_1 IKRUM  stack_range3_2 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE13   stack_range3_2 IKRUM  stack_range3_3 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE14   stack_range3_3 IKRUM  stack_range3_4 VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKRANGE15   stack_range3_4 IKRUM  stack_switch VSSA  sky130_fd_pr__nfet_01v8  W=0.5  L=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTACKSWITCH  stack_switch RANGE VSSA VSSA      sky130_fd_pr__nfet_01v8     W=0.42  L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source switch for all three copies, drop under a millivolt
 XSHIFT1       shift1   VREF     VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
 XSHIFT2       shift    VREF     shift1   VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
 XLEVEL1       VREF     VREF     shift    shift    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two Krummenacher units at 15 nA each, as in the pair

@@ -2,7 +2,7 @@
 * shaper.spice         pole-zero replica, CR-RC amplifier, baseline reference
 * =============================================================================
 
-.subckt shaper IN SUM SHA SHFB SH VKRUM VREF IBSH IBL VDDA VSSA
+.subckt shaper IN SUM SHA SHFB SH VKRUM VREF SERVO IBSH IBL VDDA VSSA
 
 * -----------------------------------------------------------------------------
 * Replica transconductor
@@ -53,16 +53,25 @@ XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfe
 * -----------------------------------------------------------------------------
 
 * The replica output reaches SUM through CC alone, so none of the replica's
-* DC current or offset reaches Rf. A weak pair senses the output against the
+* DC current or offset reaches Rf. A pair senses the output against the
 * mirror diode and returns the offset current, which sets a high-pass near
-* 20 us on the replica path. The slow corner comes from CC, because a weaker
-* servo needs a larger VSG, which would push XOT out of saturation at ss_cold.
-XOA1  servo_a        replica_diode  offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.42/30 in two, low gm at a VSG that leaves XOT saturated
-XOA2  replica_diode  replica_diode  servo_a        offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOX1  servo_x        replica_out    offset_source  offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XOA
-XOX2  replica_out    replica_out    servo_x        offset_source  sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=10  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOT   offset_source  VKRUM          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, servo range of IKRUM
-XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=40 m=40                                            $ CC 9 pF, forty 225 fF plates, dip after 8000 e- near 30 e-
+* 20 us on the replica path. The replica returns six times the leakage, up to
+* 300 nA at RANGE = 1, so the tail comes from the IKRUM pin in both ranges
+* and the pair is degenerated, which keeps its gm near the single-range
+* design's while it carries seven times the current.
+XOB   SERVO          SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ servo bias diode, IKRUM from the core
+XOT1  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ seven units of the bias diode, 420 nA against 300 nA of leakage imbalance
+XOT2  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT3  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT4  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT5  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT6  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT7  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSA  offset_source  servo_a        VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1500                                                     $ degeneration 1.5 MOhm, the most that leaves room for 50 nA at ss_cold
+XRSX  offset_source  servo_x        VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1500                                                     $ matched to XRSA
+XOA1  replica_diode  replica_diode  servo_a        servo_a        sky130_fd_pr__pfet_01v8_lvt  W=2     L=2   ad=0.58 as=0.58 pd=4.58 ps=4.58      $ weak inversion, low VSG for XOT's headroom
+XOX1  replica_out    replica_out    servo_x        servo_x        sky130_fd_pr__pfet_01v8_lvt  W=2     L=2   ad=0.58 as=0.58 pd=4.58 ps=4.58      $ matched to XOA1
+XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=64 m=64                                            $ CC 14.4 pF, 64 plates of 225 fF, for the degenerated servo's 0.6 uS
 
 * -----------------------------------------------------------------------------
 * Input network

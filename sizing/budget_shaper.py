@@ -20,16 +20,14 @@ DEVICES = [
            reason="matched to XRD"),
 
     # offset servo
-    Device(CELL, "XOA1", "pfet_01v8_lvt", length=20, width=0.42,
-           reason="with XOA2 a 0.42/30 stack: low gm, servo time near 20 us on CC, VSG that leaves XOT saturated"),
-    Device(CELL, "XOA2", "pfet_01v8_lvt", length=10, width=0.42,
-           reason="drain end of the XOA stack"),
-    Device(CELL, "XOX1", "pfet_01v8_lvt", length=20, width=0.42,
+    Device(CELL, "XOB",  "pfet_01v8_lvt", length=4, width=1,
+           reason="servo bias diode, takes the IKRUM copy from the core in both ranges"),
+    Device(CELL, "XOT*", "pfet_01v8_lvt", length=4, width=1,
+           reason="seven units of the bias diode, 420 nA against six times 50 nA of leakage"),
+    Device(CELL, "XOA1", "pfet_01v8_lvt", length=2, width=2,
+           reason="weak inversion at 210 nA, low VSG for XOT's headroom; 1.5 MOhm degeneration sets the gm"),
+    Device(CELL, "XOX1", "pfet_01v8_lvt", length=2, width=2,
            reason="matched to XOA1"),
-    Device(CELL, "XOX2", "pfet_01v8_lvt", length=10, width=0.42,
-           reason="matched to XOA2"),
-    Device(CELL, "XOT",  "pfet_01v8_lvt", length=4, width=1,
-           reason="copy of the VKRUM diode, servo range of IKRUM"),
 
     # amplifier
     Device(CELL, "XSD",  "nfet_01v8", length=2, current=1e-6, gm_id=12,

@@ -160,7 +160,11 @@ class LeakageFigures(Files, unittest.TestCase):
         self.write_run("reference_" + label, 2210, reference, stop=START + 1e-6)
         self.write_run("tail_" + label, 8000, 0.24, [(dip, 1e-6, 2e-6)], stop=START + 4e-6)
 
+    def write_range(self, text):
+        (self.folder / "range.txt").write_text(text)
+
     def test_shifts_against_one_nanoampere(self):
+        self.write_range("0\n")
         self.write_level("1na", 0.0663, -0.0012)
         self.write_level("0na", 0.0663 * 1.02, -0.0024)
         self.write_level("5na", 0.0663 * 0.99, 0.0012)
@@ -172,10 +176,42 @@ class LeakageFigures(Files, unittest.TestCase):
         self.assertAlmostEqual(result["residual_5na_pct"], 0.5, delta=0.001)
 
     def test_missing_level(self):
+        self.write_range("0\n")
         self.write_level("1na", 0.0663, -0.0012)
         self.write_level("0na", 0.0663, -0.0012)
         with self.assertRaises(MeasureError):
             leakage_post.figures(self.folder)
+
+    def test_high_range_adds_fifty_nanoamperes(self):
+        self.write_range("1\n")
+        for label in ("1na", "0na", "5na"):
+            self.write_level(label, 0.0663, -0.0012)
+        self.write_level("50na", 0.0663 * 0.97, 0.0036)
+        result = leakage_post.figures(self.folder)
+        self.assertAlmostEqual(result["gain_shift_50na_pct"], -3.0, delta=0.001)
+        self.assertAlmostEqual(result["residual_50na_pct"], 1.5, delta=0.001)
+        self.assertNotIn("gain_shift_50na_pct", self.low_range_figures())
+
+    def low_range_figures(self):
+        self.write_range("0\n")
+        return leakage_post.figures(self.folder)
+
+    def test_high_range_without_fifty_nanoamperes(self):
+        self.write_range("1\n")
+        for label in ("1na", "0na", "5na"):
+            self.write_level(label, 0.0663, -0.0012)
+        with self.assertRaises(MeasureError):
+            leakage_post.figures(self.folder)
+
+    def test_missing_or_garbled_range(self):
+        for label in ("1na", "0na", "5na"):
+            self.write_level(label, 0.0663, -0.0012)
+        with self.assertRaises(MeasureError):
+            leakage_post.figures(self.folder)
+        for text in ("", "2\n", "one\n", "0 1\n"):
+            self.write_range(text)
+            with self.assertRaises(MeasureError):
+                leakage_post.figures(self.folder)
 
 
 if __name__ == "__main__":
