@@ -287,17 +287,21 @@ def draw_krummenacher(d):
     leak_x = rows_x + 1195
     vref_x, ikrum_x = rows_x + 15420, rows_x + 28500
     vdda_x, vkrum_x = rows_x + 40700, rows_x + 41200
+    leak_range_x, switch_x = rows_x + 24695, rows_x + 27595
+    range_x, ikrum_left_x = rows_x + 40200, rows_x + 9195
 
     # rows of the floorplan
     # The short units stand as low as the amplifier's rail allows, because
     # the fringe of their leak heads reaches the pair's well above them.
     short_y, pair_y = -230, 1650
-    tap1_y, long_y = 3420, 4130
-    tap2_y, ckrum_y = 9780, 10860
-    tap3_y, mirror_y = 31130, 31840
-    tap4_y, hold_y, stacksink_y = 39990, 41070, 40700
-    level_tap_y, level_y, shift_y = 46320, 47000, 49050
-    top_tap_y = 55340
+    tap1_y, range_short_y, long_y = 3420, 4130, 6550
+    tap2_y, range_long_y = 12200, 12910
+    range_tap_y, ckrum_y = 23560, 24640
+    tap3_y, mirror_y = 44910, 45620
+    tap4_y, range_mirror_y = 53770, 54480
+    tap5_y, hold_y, stacksink_y = 80170, 81250, 80880
+    level_tap_y, level_y, shift_y = 86500, 87180, 89230
+    top_tap_y = 95520
 
     # short units of the sink and diode stacks, at the IN edge
     diode_short = strip(d, rows_x, short_y, "n", 500, [1000] * 10,
@@ -367,6 +371,81 @@ def draw_krummenacher(d):
         mcon_pad(d, x, tap1)
     m1(d, centre + 13265, short_y + 100, tap1)
 
+    # short units of the switched stacks, the sink's IN end beside the pair's
+    diode_range_short = strip(d, rows_x + 500, range_short_y, "n", 1500, [1000] * 10,
+                              ["leak"] + [None] * 9 + ["diode_range10"])
+    sink_range_short = strip(d, centre - 180, range_short_y, "n", 1500, [1000] * 10,
+                             ["IN"] + [None] * 9 + ["sink_range10"])
+    join_heads(d, [diode_range_short], [sink_range_short])
+    x, y0, y1 = column(diode_range_short, "leak")
+    y = range_short_y + 750
+    d.box("met1", x - WIRE // 2, y - WIRE // 2, leak_x + WIRE // 2, y + WIRE // 2)
+
+    # IN from the pair's drain up to the switched sink
+    # It passes under the FB strap of the pair's heads, one crossing of
+    # two minimum wires.
+    x, y0, y1 = column(pair, "IN")
+    m1(d, x, y1, column(sink_range_short, "IN")[2])
+
+    # leak switch and its pull-down, sharing the leak_range column
+    # XLEAKPASS is headed below on RANGE, XLEAKOFF above on range_b.
+    switch_y = range_short_y + 700
+    switches = strip(d, switch_x, switch_y, "n", 420, [500, 500],
+                     ["leak", "leak_range", "VSSA"], head=["bottom", "top"])
+    x, y0, y1 = column(switches, "VSSA")
+    m1(d, x, tap1 - 160, y1)
+    mcon_pad(d, x, tap1)
+    leak_y = range_short_y + 170
+    x, y0, y1 = column(switches, "leak")
+    m1(d, x, leak_y - 160, y1)
+    via1(d, x, leak_y)
+    via1(d, pair.columns[-1][1], leak_y)
+    m2(d, leak_y, pair.columns[-1][1] - 160, x + 160)
+
+    # RANGE inverter, the PMOS in its own well on VDDA
+    inverter_n = strip(d, switch_x + 2600, switch_y, "n", 420, [150],
+                       ["range_b", "VSSA"], head="bottom")
+    inverter_p = strip(d, switch_x + 4600, switch_y, "p", 840, [150],
+                       ["range_b", "VDDA"], head="bottom")
+    x, y0, y1 = column(inverter_n, "VSSA")
+    m1(d, x, tap1 - 160, y1)
+    mcon_pad(d, x, tap1)
+    well_x = switch_x + 5800
+    tap(d, "n", well_x, switch_y, well_x + 410, switch_y + 840)
+    d.box("nwell", switch_x + 4420, switch_y - 180, well_x + 590, switch_y + 1020)
+    vdda_y = switch_y + 420
+    x, y0, y1 = column(inverter_p, "VDDA")
+    d.box("met1", x - WIRE // 2, vdda_y - WIRE // 2, vdda_x, vdda_y + WIRE // 2)
+    via1(d, vdda_x, vdda_y)
+
+    # range_b from the inverter to the pull-down's head
+    range_b_y = switch_y + 1020
+    _, off_y = gate_pin(d, switches, switch_x + 1470, 1)
+    m1(d, switch_x + 1470, off_y, range_b_y + WIRE // 2)
+    for pins in (inverter_n, inverter_p):
+        x, y0, y1 = column(pins, "range_b")
+        m1(d, x, y0, range_b_y + WIRE // 2)
+    d.box("met1", switch_x + 1340, range_b_y - WIRE // 2, x + WIRE // 2, range_b_y + WIRE // 2)
+
+    # RANGE in met2 from its riser at the right to the three heads
+    # The riser stands left of the VDDA and VKRUM channel and runs on to the
+    # far edge, clear of IN and FB.
+    _, range_y = gate_pin(d, switches, switch_x + 610, 0)
+    d.box("met1", switch_x + 480, range_y - WIRE // 2, switch_x + 1230, range_y + WIRE // 2)
+    via1(d, switch_x + 1100, range_y)
+    for pins in (inverter_n, inverter_p):
+        x, y0, y1 = column(pins, "range_b")
+        gate_pin(d, pins, x)
+        via1(d, x, range_y)
+    m2(d, range_y, switch_x + 940, range_x + 130)
+    range_low = range_y - 130
+
+    # leak_range from the switch to the short units' heads
+    x, y0, y1 = column(switches, "leak_range")
+    _, head_y = gate_pin(d, sink_range_short, leak_range_x)
+    m1(d, x, y1, head_y)
+    d.box("met1", leak_range_x, head_y - WIRE // 2, x + WIRE // 2, head_y + WIRE // 2)
+
     # long units of the diode and sink stacks, side by side
     diode_long = stack_rows(d, rows_x, long_y, 1120, "n", 500, 20000,
                             ["diode10", "diode11", "diode12", "diode13", "diode14", "VSSA"])
@@ -389,6 +468,35 @@ def draw_krummenacher(d):
     # substrate tap over the long units
     vssa = [column(rows[-1], "VSSA") for rows in (diode_long, sink_long)]
     substrate_row(d, rows_x - 680, rows_end, tap2_y, vssa + [(vssa_x, None, None)])
+
+    # long units of the switched stacks, three units in one a row
+    sink_range_long = stack_rows(d, rows_x, range_long_y, 2120, "n", 1500, 20000,
+                                 ["sink_range10", "sink_range11", "sink_range12",
+                                  "sink_range13", "sink_range14", "VSSA"], flip=True)
+    diode_range_long = stack_rows(d, rows_half, range_long_y, 2120, "n", 1500, 20000,
+                                  ["diode_range10", "diode_range11", "diode_range12",
+                                   "diode_range13", "diode_range14", "VSSA"])
+    join_heads(d, sink_range_long, diode_range_long)
+    implant(d, "n", rows_x, range_long_y, rows_end, range_long_y + 4 * 2120 + 1500)
+
+    # short to long units in met2, over the fixed stacks
+    for short, net, rows, rise_y, land_y in (
+            (sink_range_short, "sink_range10", sink_range_long, 1150, 400),
+            (diode_range_short, "diode_range10", diode_range_long, 1150, 1100)):
+        x, y0, y1 = column(short, net)
+        target = column(rows[0], net)[0]
+        via1(d, x, range_short_y + rise_y)
+        via1(d, target, range_long_y + land_y)
+        m2_up(d, x, range_short_y + rise_y - 130, range_long_y + land_y + 130)
+        m2(d, range_long_y + land_y, min(x, target) - 160, max(x, target) + 160)
+
+    # leak_range from the short units' heads up every long head
+    pads = gate_pads(d, diode_range_long, leak_range_x)
+    m1(d, leak_range_x, head_y, pads[0][1])
+
+    # substrate tap over the switched stacks
+    vssa = [column(rows[-1], "VSSA") for rows in (sink_range_long, diode_range_long)]
+    substrate_row(d, rows_x - 680, rows_end, range_tap_y, vssa + [(vssa_x, None, None)])
 
     # CKRUM, two 20/20 units headed below
     ckrum = strip(d, rows_x, ckrum_y, "n", 20000, [20000, 20000], ["VSSA"] * 3, head="bottom")
@@ -423,7 +531,89 @@ def draw_krummenacher(d):
     # substrate tap over the mirror
     vssa = [column(rows[-1], "VSSA") for rows in (pin, mirror)]
     tap4 = substrate_row(d, rows_x - 680, rows_end, tap4_y, vssa + [(vssa_x, None, None)])
-    m1(d, vssa_x, 0, tap4 + 160)
+
+    # switched VKRUM copies over the mirror, the servo copy beside them
+    copies = []
+    for k in range(3):
+        chain = (["VKRUM"] + [f"mirror_range{k + 1}_{n}" for n in range(1, 5)]
+                 + ["mirror_switch"])
+        copies += [stack_rows(d, rows_half, range_mirror_y + k * 5 * 1620, 1620, "n",
+                              1000, 20000, chain, flip=True)]
+    servo = stack_rows(d, rows_x, range_mirror_y, 1620, "n", 1000, 20000,
+                       ["VSSA", "servo4", "servo3", "servo2", "servo1", "SERVO"], flip=True)
+    join_heads(d, servo, copies[0])
+
+    # switched VREF sink copies over the servo copy
+    stack_y = range_mirror_y + 5 * 1620
+    stacks = []
+    for k in range(3):
+        chain = (["VREF"] + [f"stack_range{k + 1}_{n}" for n in range(1, 5)]
+                 + ["stack_switch"])
+        stacks += [stack_rows(d, rows_x, stack_y + k * 5 * 1120, 1120, "n", 500, 20000,
+                              chain, flip=True)]
+    implant(d, "n", rows_x, range_mirror_y, rows_end, stack_y + 14 * 1120 + 500)
+    gate_pads(d, servo + sum(stacks, []), ikrum_left_x)
+
+    # servo copy, VSSA down at the tap and SERVO out at the left edge
+    x, y0, y1 = column(servo[0], "VSSA")
+    m1(d, x, tap4 - 160, y1)
+    mcon_pad(d, x, tap4)
+    x, y0, y1 = column(servo[-1], "SERVO")
+    y = (y0 + y1) // 2
+    via1(d, x, y)
+    m2(d, y, 0, x + 160)
+    d.label("met2", "SERVO", 0, y - 130, 260, y + 130)
+
+    # VKRUM into each copy, VREF into each sink copy
+    for rows in copies:
+        x, y0, y1 = column(rows[0], "VKRUM")
+        y = (y0 + y1) // 2
+        d.box("met1", vkrum_x - WIRE // 2, y - 160, x + WIRE // 2, y + 160)
+        via1(d, vkrum_x, y)
+    vkrum_top = y
+    for rows in stacks:
+        x, y0, y1 = column(rows[0], "VREF")
+        y = (y0 + y1) // 2
+        d.box("met1", vref_x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)
+
+    # source switches of the copies, one strip on RANGE over the mirror copies
+    switch_y = range_mirror_y + 24600
+    sources = strip(d, rows_half + 605, switch_y, "n", 420, [150, 150],
+                    ["stack_switch", "VSSA", "mirror_switch"])
+    source_y = switch_y + 210
+    _, head_y = gate_pin(d, sources, column(sources, "mirror_switch")[0])
+
+    # mirror_switch up the column gap in met2
+    ends = [column(rows[-1], "mirror_switch") for rows in copies]
+    for x, y0, y1 in ends:
+        via1(d, x, (y0 + y1) // 2)
+    x = ends[0][0]
+    m2_up(d, x, (ends[0][1] + ends[0][2]) // 2 - 130, source_y + 130)
+    target = column(sources, "mirror_switch")[0]
+    m2(d, source_y, x - 160, target + 160)
+    via1(d, target, source_y)
+
+    # stack_switch up the left edge in met2, over to the strip at its head
+    ends = [column(rows[-1], "stack_switch") for rows in stacks]
+    for x, y0, y1 in ends:
+        via1(d, x, (y0 + y1) // 2)
+    x = ends[0][0]
+    m2_up(d, x, (ends[0][1] + ends[0][2]) // 2 - 130, head_y + 130)
+    target, y0, y1 = column(sources, "stack_switch")
+    m2(d, head_y, x - 160, target + 160)
+    via1(d, target, head_y)
+    m1(d, target, y0, head_y)
+
+    # RANGE to the strip's head, then the riser on to the far edge
+    x = column(sources, "mirror_switch")[0]
+    via1(d, x, head_y)
+    m2(d, head_y, x - 160, range_x + 130)
+
+    # substrate tap over the copies
+    sources_vssa = column(sources, "VSSA")
+    tap5 = substrate_row(d, rows_x - 680, rows_end, tap5_y,
+                         [sources_vssa, (vssa_x, None, None)])
+    m1(d, vssa_x, 0, tap5 + 160)
     d.label("met1", "VSSA", vssa_x - 130, 0, vssa_x + 130, 260)
 
     # VREF stack sink, VSSA end down at the tap
@@ -431,11 +621,11 @@ def draw_krummenacher(d):
                            ["VSSA", "stack4", "stack3", "stack2", "stack1", "VREF"], flip=True)
     implant(d, "n", rows_x + 15800, stacksink_y, rows_x + 36520, stacksink_y + 4 * 1120 + 500)
     x, y0, y1 = column(stacksink[0], "VSSA")
-    m1(d, x, tap4 - 160, y1)
-    mcon_pad(d, x, tap4)
+    m1(d, x, tap5 - 160, y1)
+    mcon_pad(d, x, tap5)
 
-    # IKRUM gates of the mirror and the stack sink, out at the right edge
-    pads = gate_pads(d, mirror + stacksink, ikrum_x)
+    # IKRUM gates of the mirror, its copies and the stack sink, out at the right edge
+    pads = gate_pads(d, mirror + sum(copies, []) + stacksink, ikrum_x)
     _, y = pads[2]
     d.box("met1", ikrum_x, y - 130, rows_end + 180, y + 130)
     d.label("met1", "IKRUM", rows_end - 80, y - 130, rows_end + 180, y + 130)
@@ -521,7 +711,9 @@ def draw_krummenacher(d):
     d.box("met4", vkrum_x - 1700, plate_y + HOLD - 200, vkrum_x + 250, drop_y + 250)
     via3(d, vkrum_x, drop_y)
     via2(d, vkrum_x, drop_y)
-    m2_up(d, vkrum_x, vkrum_low - 130, vkrum_high + 130)
+    m2_up(d, vkrum_x, vkrum_low - 130, vkrum_top + 130)
+    m2_up(d, range_x, range_low, top_tap_y + 700)
+    d.label("met2", "RANGE", range_x - 130, top_tap_y + 440, range_x + 130, top_tap_y + 700)
     d.label("met2", "VKRUM", vkrum_x - 130, vkrum_high - 130, vkrum_x + 130, vkrum_high + 130)
 
     return (fb_x, fb_y), pair_y
