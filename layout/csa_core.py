@@ -377,6 +377,7 @@ def draw_krummenacher(d):
     sink_range_short = strip(d, centre - 180, range_short_y, "n", 1500, [1000] * 10,
                              ["IN"] + [None] * 9 + ["sink_range10"])
     join_heads(d, [diode_range_short], [sink_range_short])
+    implant(d, "n", rows_x + 500, range_short_y, centre + 12790, range_short_y + 1500)
     x, y0, y1 = column(diode_range_short, "leak")
     y = range_short_y + 750
     d.box("met1", x - WIRE // 2, y - WIRE // 2, leak_x + WIRE // 2, y + WIRE // 2)
@@ -407,6 +408,7 @@ def draw_krummenacher(d):
                        ["range_b", "VSSA"], head="bottom")
     inverter_p = strip(d, switch_x + 4600, switch_y, "p", 840, [150],
                        ["range_b", "VDDA"], head="bottom")
+    implant(d, "n", switch_x, switch_y, switch_x + 3470, switch_y + 420)
     x, y0, y1 = column(inverter_n, "VSSA")
     m1(d, x, tap1 - 160, y1)
     mcon_pad(d, x, tap1)
@@ -551,8 +553,11 @@ def draw_krummenacher(d):
                  + ["stack_switch"])
         stacks += [stack_rows(d, rows_x, stack_y + k * 5 * 1120, 1120, "n", 500, 20000,
                               chain, flip=True)]
-    implant(d, "n", rows_x, range_mirror_y, rows_end, stack_y + 14 * 1120 + 500)
     gate_pads(d, servo + sum(stacks, []), ikrum_left_x)
+
+    # The heads of the two columns stand at different pitches, so their NPC
+    # is merged down the gap between the columns, clear of the end contacts.
+    d.box("npc", rows_x + 20720, range_mirror_y, rows_half, stack_y + 14 * 1120 + 1010)
 
     # servo copy, VSSA down at the tap and SERVO out at the left edge
     x, y0, y1 = column(servo[0], "VSSA")
@@ -581,6 +586,7 @@ def draw_krummenacher(d):
     sources = strip(d, rows_half + 605, switch_y, "n", 420, [150, 150],
                     ["stack_switch", "VSSA", "mirror_switch"])
     source_y = switch_y + 210
+    implant(d, "n", rows_x, range_mirror_y, rows_end, switch_y + 420)
     _, head_y = gate_pin(d, sources, column(sources, "mirror_switch")[0])
 
     # mirror_switch up the column gap in met2
