@@ -156,6 +156,13 @@ XSTACKRANGE15   stack_range3_4 IKRUM  stack_switch VSSA  sky130_fd_pr__nfet_01v8
 XSTACKSWITCH  stack_switch RANGE VSSA VSSA      sky130_fd_pr__nfet_01v8     W=0.42  L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source switch for all three copies, drop under a millivolt
 XSHIFT1       shift1   VREF     VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
 XSHIFT2       shift    VREF     shift1   VDDA     sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drop near 0.3 V
+XSHIFTSWITCH  shift_switch range_b VDDA VDDA     sky130_fd_pr__pfet_01v8     W=0.84  L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ source switch of the three copies, drop under a millivolt
+XSHIFTRANGE1  shift_range1 VREF     shift_switch VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three more copies at RANGE = 1, so the drop keeps its density
+XSHIFTRANGE2  shift        VREF     shift_range1 VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSHIFTRANGE3  shift_range2 VREF     shift_switch VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSHIFTRANGE4  shift        VREF     shift_range2 VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSHIFTRANGE5  shift_range3 VREF     shift_switch VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSHIFTRANGE6  shift        VREF     shift_range3 VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42  L=20  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLEVEL1       VREF     VREF     shift    shift    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two Krummenacher units at 15 nA each, as in the pair
 XLEVEL2       VREF     VREF     shift    shift    sky130_fd_pr__pfet_01v8_lvt W=0.42  L=4   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHOLDREF      VDDA     VREF     VDDA     VDDA     sky130_fd_pr__pfet_01v8_lvt W=14    L=14  ad=4.06 as=4.06 pd=28.58 ps=28.58 $ VREF hold, inverted, 1.33 pF at ff_hot

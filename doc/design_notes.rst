@@ -820,3 +820,61 @@ what failed on the way.
        slower than exp(-NIN tau).
      - The fitted trains sit at NIN tau from 0.02 to 0.25 of a first
        estimate from a 2 Mcps train, around the 10% loss point.
+
+9. Second IKRUM range
+=====================
+
+At RANGE = 1 three unit copies of the IKRUM mirror, of the VREF sink and of
+the XSHIFT pair are switched in at their supply end, and a diode and sink
+stack three units wide share a gate node that a pass device joins to leak.
+Every switch sits on the bias side, so IN, FB, AOUT, SUM and the replica see
+none. The offset servo takes its tail from an unswitched copy of the pin
+diode (port SERVO) in both ranges. Figures are from ``signoff sim`` on the
+schematic with ``--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pair's tail carried 271 nA instead of 240 nA at RANGE = 1, and a
+       servo tail of one 7/4 um device 253 nA instead of 420 nA (tt).
+     - The kit bins these devices by width, so a 3 um NMOS or 7 um lvt PMOS
+       does not copy a 1 um unit by its width ratio.
+     - Unit copies where a ratio matters: three mirror stacks, three VREF
+       sink stacks and seven XOT units. The leakage stacks keep one copy
+       three units wide, because the switched sink only has to copy the
+       switched diode, and one stack is the smaller drawing.
+   * - VREF and AOUT sat 320 mV lower at RANGE = 1 (0.65 V against
+       0.97 V at tt, ``csa_loop``).
+     - XSHIFT carried four times its current while XLEVEL kept its density,
+       so the drop above the level pair grew.
+     - Three switched copies of the XSHIFT pair. AOUT sits at 0.96 V in both
+       ranges.
+   * - With a tail of 420 nA the undegenerated servo left an undershoot of
+       62 e- after 8000 e- at RANGE = 0 (tt, ``tail``).
+     - Seven times the tail gives the servo pair nearly three times the
+       gm, so the high-pass of the replica path on CC moves up.
+     - Degeneration of 1.5 MOhm a side and CC of 64 plates. Not fully
+       mended, see the next entry.
+   * - The degeneration cannot be raised far enough. With 2.5 MOhm a side
+       the undershoot at RANGE = 0 was 30.6 e- (tt), but at RANGE = 1 and
+       50 nA the replica output fell to the mirror's VDSAT and the servo
+       margin at ss_cold to 2 mV (``leakage``).
+     - The replica output must move by six times the leakage over the
+       servo's gm between 1 and 50 nA, about 0.45 V at 0.6 uS, and it is
+       held between the mirror's VDSAT (near 0.1 V) and the tail's headroom
+       above the diode. Any linear servo that carries 300 nA needs a gm near
+       0.6 uS at ss_cold, against 0.45 uS in the single-range design.
+     - Open. With 1.5 MOhm the undershoot is 40.2 e- at RANGE = 0 (tt, limit
+       40) and the servo margin at ss_cold and RANGE = 1 is 21 mV (limit
+       50). A 1/4 um servo device lowers the undershoot to 37.2 e- but
+       leaves -9 mV at ss_cold.
+   * - At RANGE = 1 a fast dip follows the peak, 77 e- at tt and 252 e- at
+       ff_hot after 8000 e- (``tail``), and at ff_hot with 50 nA the gain
+       moves by -4.7% and the residual reaches -1.47% (``leakage``).
+     - Not found yet. The dip lies 140 to 190 ns after the photon, where
+       tauF of about 60 ns meets the amplifier's own rise.
+     - Open.
