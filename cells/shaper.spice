@@ -56,9 +56,10 @@ XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfe
 * DC current or offset reaches Rf. A pair senses the output against the
 * mirror diode and returns the offset current, which sets a high-pass near
 * 20 us on the replica path. The replica returns six times the leakage, up to
-* 300 nA at RANGE = 1, so the tail comes from the IKRUM pin in both ranges
-* and the pair is degenerated, which keeps its gm near the single-range
-* design's while it carries seven times the current.
+* 300 nA at RANGE = 1, so the tail comes from the IKRUM pin in both ranges.
+* Degeneration holds the pair's gm near 0.6 uS at seven times the current, and
+* CC grows with it. More degeneration would push the replica output below the
+* mirror's VDSAT at 50 nA and ss_cold.
 XOB   SERVO          SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ servo bias diode, IKRUM from the core
 XOT1  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ seven units of the bias diode, 420 nA against 300 nA of leakage imbalance
 XOT2  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
