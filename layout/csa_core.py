@@ -289,6 +289,7 @@ def draw_krummenacher(d):
     vdda_x, vkrum_x = rows_x + 40700, rows_x + 41200
     leak_range_x, switch_x = rows_x + 24695, rows_x + 27595
     range_x, ikrum_left_x = rows_x + 40200, rows_x + 9195
+    range_b_x, shift_x = rows_x + 39700, rows_x + 38295
 
     # rows of the floorplan
     # The short units stand as low as the amplifier's rail allows, because
@@ -299,9 +300,9 @@ def draw_krummenacher(d):
     range_tap_y, ckrum_y = 23560, 24640
     tap3_y, mirror_y = 44910, 45620
     tap4_y, range_mirror_y = 53770, 54480
-    tap5_y, hold_y, stacksink_y = 80170, 81250, 80880
+    tap5_y, hold_y, stacksink_y = 80170, 83750, 80880
     level_tap_y, level_y, shift_y = 86500, 87180, 89230
-    top_tap_y = 95520
+    top_tap_y = 98020
 
     # short units of the sink and diode stacks, at the IN edge
     diode_short = strip(d, rows_x, short_y, "n", 500, [1000] * 10,
@@ -421,13 +422,14 @@ def draw_krummenacher(d):
     via1(d, vdda_x, vdda_y)
 
     # range_b from the inverter to the pull-down's head
-    range_b_y = switch_y + 1020
+    range_b_y = switch_y + 1170
     _, off_y = gate_pin(d, switches, switch_x + 1470, 1)
     m1(d, switch_x + 1470, off_y, range_b_y + WIRE // 2)
     for pins in (inverter_n, inverter_p):
         x, y0, y1 = column(pins, "range_b")
         m1(d, x, y0, range_b_y + WIRE // 2)
-    d.box("met1", switch_x + 1340, range_b_y - WIRE // 2, x + WIRE // 2, range_b_y + WIRE // 2)
+    d.box("met1", switch_x + 1340, range_b_y - WIRE // 2, range_b_x, range_b_y + WIRE // 2)
+    via1(d, range_b_x, range_b_y)
 
     # RANGE in met2 from its riser at the right to the three heads
     # The riser stands left of the VDDA and VKRUM channel and runs on to the
@@ -610,10 +612,12 @@ def draw_krummenacher(d):
     via1(d, target, head_y)
     m1(d, target, y0, head_y)
 
-    # RANGE to the strip's head, then the riser on to the far edge
+    # RANGE to the strip's head in met3, over the range_b riser
     x = column(sources, "mirror_switch")[0]
     via1(d, x, head_y)
-    m2(d, head_y, x - 160, range_x + 130)
+    for end in (x, range_x):
+        via2(d, end, head_y)
+    d.box("met3", x - 250, head_y - 200, range_x + 250, head_y + 200)
 
     # substrate tap over the copies
     sources_vssa = column(sources, "VSSA")
@@ -665,6 +669,45 @@ def draw_krummenacher(d):
     upper = column(shift[0], "shift")
     m1(d, lower[0], lower[1], upper[2])
 
+    # switched copies of the drop, three pairs over it
+    # They start right of the drop's VDDA riser to the top rail.
+    shift_copies = []
+    for k in range(3):
+        shift_copies += stack_rows(d, rows_x + 16950, shift_y + 2200 + k * 2200, 1100, "plvt",
+                                   420, 20000, ["shift", f"shift_range{k + 1}", "shift_switch"],
+                                   flip=True)
+    shift_switch = strip(d, rows_x + 38595, shift_y, "p", 840, [150],
+                         ["shift_switch", "VDDA"], head="bottom")
+
+    # shift to each pair in met2, from the level units' right column
+    x, y0, y1 = column(level, "shift", 1)
+    y = level_y + 210
+    via1(d, x, y)
+    m2(d, y, x - 160, shift_x + 160)
+    ends = [column(rows, "shift") for rows in shift_copies[0::2]]
+    for end_x, y0, y1 in ends:
+        mid = (y0 + y1) // 2
+        d.box("met1", end_x - WIRE // 2, mid - WIRE // 2, shift_x + WIRE // 2, mid + WIRE // 2)
+        via1(d, shift_x, mid)
+    m2_up(d, shift_x, y - 130, mid + 130)
+
+    # shift_switch from each pair down to the PMOS switch
+    switch_x, y0, y1 = column(shift_switch, "shift_switch")
+    for rows in shift_copies[1::2]:
+        end_x, top0, top1 = column(rows, "shift_switch")
+        mid = (top0 + top1) // 2
+        d.box("met1", end_x - WIRE // 2, mid - WIRE // 2, switch_x + WIRE // 2, mid + WIRE // 2)
+    m1(d, switch_x, y0, mid + WIRE // 2)
+
+    # switch source up to the rail, range_b riser onto its head
+    x, y0, y1 = column(shift_switch, "VDDA")
+    m1(d, x, y0, top_tap_y + 205)
+    gate_x = rows_x + 39030
+    _, y = gate_pin(d, shift_switch, gate_x)
+    via1(d, gate_x, y)
+    m2(d, y, gate_x - 160, range_b_x + 130)
+    m2_up(d, range_b_x, range_b_y - 130, y + 130)
+
     # VREF from the pair up to its stack
     x, y = gate_pin(d, pair, vref_x, 1)
     m1(d, vref_x, y - 160, top_tap_y + 700)
@@ -673,7 +716,7 @@ def draw_krummenacher(d):
     d.box("met1", rows_x + 14070, y - 130, vref_x, y + 130)
     x, y0, y1 = column(stacksink[-1], "VREF")
     d.box("met1", vref_x, y0, x, y0 + 260)
-    pads = gate_pads(d, [level] + shift, rows_x + 18000)
+    pads = gate_pads(d, [level] + shift + shift_copies, rows_x + 18000)
     _, y = pads[0]
     via1(d, rows_x + 18000, y)
     via1(d, vref_x, y)
