@@ -425,12 +425,24 @@ which places and wires devices drawn by the helpers of ``layout/devices.py``.
 The input device is drawn as eight fingers with end dummies inside a guard
 ring. The Krummenacher pair is a common centroid (B A A B) in the well of its
 common source, and its diffusion runs on through a shorted dummy at each end.
-CF and CTEST are unit cells beside the input. Magic and the kit's KLayout
-deck find no DRC errors, netgen finds an LVS match, and Magic extracts the
-capacitance for every bench. The core
-alone is signed off by ``signoff run signoff/csa_core.toml``, which also
-holds the loop margin on its extracted netlist. The core measures
-42.7 by 77.4 um.
+CF and CTEST are unit cells beside the input.
+
+The units of the second IKRUM range sit beside the stacks that they extend.
+The switched short units of the leakage path stand over the pair, with the
+switched sink's drain on the IN column of the pair, and their long units fill
+a band of their own between the fixed long units and CKRUM. The switched
+copies of the VKRUM mirror, the servo's copy of the pin diode and the switched
+copies of the VREF sink fill a band over the mirror, and the switched copies
+of the VREF drop stand over the drop. The leak switch, the RANGE inverter and
+the source switches sit at the ends of their rows. RANGE and range_b rise
+along the VDDA and VKRUM channel in met2 and cross neither IN nor FB, and
+SERVO and RANGE are labelled at the edges of the core.
+
+Magic and the kit's KLayout deck find no DRC errors, netgen finds an LVS
+match, and Magic extracts the capacitance for every bench. The core alone is
+signed off by ``signoff run signoff/csa_core.toml``, which also holds the loop
+margin on its extracted netlist. The core measures 42.7 by 120.1 um
+(5,128 um2).
 
 .. figure:: csa_core_layout.png
    :width: 70%
