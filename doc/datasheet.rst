@@ -428,12 +428,12 @@ common source, and its diffusion runs on through a shorted dummy at each end.
 CF and CTEST are unit cells beside the input.
 
 The units of the second IKRUM range sit beside the stacks that they extend.
-The switched short units of the leakage path stand over the pair, with the
+The switched short units of the leakage path stand next to the pair, with the
 switched sink's drain on the IN column of the pair, and their long units fill
 a band of their own between the fixed long units and CKRUM. The switched
 copies of the VKRUM mirror, the servo's copy of the pin diode and the switched
-copies of the VREF sink fill a band over the mirror, and the switched copies
-of the VREF drop stand over the drop. The leak switch, the RANGE inverter and
+copies of the VREF sink fill a band next to the mirror, and the switched copies
+of the VREF drop continue the drop. The leak switch, the RANGE inverter and
 the source switches sit at the ends of their rows. RANGE and range_b rise
 along the VDDA and VKRUM channel in met2 and cross neither IN nor FB, and
 SERVO and RANGE are labelled at the edges of the core.
