@@ -62,11 +62,13 @@ Rtp     TPS    TP     50
 * -----------------------------------------------------------------------------
 
 * The leakage is a reverse-biased diode rather than a current source, so it
-* carries its shot noise into .noise; it is held constant over temperature.
+* carries its shot noise into .noise. EG and XTI are zero so that it holds
+* its stated value over temperature: an EG of 0.1 eV gave 0.49 times it at
+* -20 C and 1.62 times it at 70 C.
 Cdet    IN     0      150f
 Vhv     HV     0      20
 Dleak   IN     HV     sensor
-.model sensor d(is={ileak} n=1 xti=0 eg=0.1 cjo=0 bv=1000)
+.model sensor d(is={ileak} n=1 xti=0 eg=0 cjo=0 bv=1000)
 
 * -----------------------------------------------------------------------------
 * Counter input on HIT
