@@ -126,7 +126,7 @@ tran 3n $&t_end 0 3n
 wrdata tail_5na.dat v(xpix.sh)
 echo "$&tphoton 8000" > tail_5na_photon.txt
 
-* 50 nA at RANGE = 1: reference photon, 8000 e-, then both margins
+* 50 nA at RANGE = 1: reference photon, 8000 e-, then the sink and servo margins
 if range_setting > 0.5
   alterparam qphoton = 2210
   reset
@@ -162,9 +162,20 @@ if range_setting > 0.5
   if range_margin_mv < sink_margin_mv
     let sink_margin_mv = range_margin_mv
   end
-  let servo_vds = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let servo_vdsat = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let servo_margin_50na_mv = (abs(servo_vds) - abs(servo_vdsat)) * 1e3
+  let side_a_vds = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let side_a_vdsat = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let side_x_vds = @m.xpix.xshaper.xot5.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let side_x_vdsat = @m.xpix.xshaper.xot5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  if abs(side_a_vdsat) <= 0 | abs(side_x_vdsat) <= 0
+    echo "leakage: no VDSAT from the servo tails"
+    quit 1
+  end
+  let side_a_margin_mv = (abs(side_a_vds) - abs(side_a_vdsat)) * 1e3
+  let side_x_margin_mv = (abs(side_x_vds) - abs(side_x_vdsat)) * 1e3
+  let servo_margin_50na_mv = side_a_margin_mv
+  if side_x_margin_mv < servo_margin_50na_mv
+    let servo_margin_50na_mv = side_x_margin_mv
+  end
   echo "sink_margin_mv = $&sink_margin_mv"
   echo "servo_margin_50na_mv = $&servo_margin_50na_mv"
 end

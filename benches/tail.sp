@@ -58,10 +58,22 @@ alterparam qphoton = 8000
 reset
 alter vvth dc = $threshold
 op
-* The tail is seven parallel units on one drain, so one unit gives the margin.
-let tail_vds = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vds]
-let tail_vdsat = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let servo_margin_mv = (abs(tail_vds) - abs(tail_vdsat)) * 1e3
+* Each side's tail is four parallel units on one drain, so one unit a side
+* gives that side's margin, and the worse side is the figure.
+let side_a_vds = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vds]
+let side_a_vdsat = @m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let side_x_vds = @m.xpix.xshaper.xot5.msky130_fd_pr__pfet_01v8_lvt[vds]
+let side_x_vdsat = @m.xpix.xshaper.xot5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+if abs(side_a_vdsat) <= 0 | abs(side_x_vdsat) <= 0
+  echo "tail: no VDSAT from the servo tails"
+  quit 1
+end
+let side_a_margin_mv = (abs(side_a_vds) - abs(side_a_vdsat)) * 1e3
+let side_x_margin_mv = (abs(side_x_vds) - abs(side_x_vdsat)) * 1e3
+let servo_margin_mv = side_a_margin_mv
+if side_x_margin_mv < servo_margin_mv
+  let servo_margin_mv = side_x_margin_mv
+end
 let tail_id = 0
 let tail_id = tail_id + abs(@m.xpix.xshaper.xot1.msky130_fd_pr__pfet_01v8_lvt[id])
 let tail_id = tail_id + abs(@m.xpix.xshaper.xot2.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -70,6 +82,11 @@ let tail_id = tail_id + abs(@m.xpix.xshaper.xot4.msky130_fd_pr__pfet_01v8_lvt[id
 let tail_id = tail_id + abs(@m.xpix.xshaper.xot5.msky130_fd_pr__pfet_01v8_lvt[id])
 let tail_id = tail_id + abs(@m.xpix.xshaper.xot6.msky130_fd_pr__pfet_01v8_lvt[id])
 let tail_id = tail_id + abs(@m.xpix.xshaper.xot7.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_id = tail_id + abs(@m.xpix.xshaper.xot8.msky130_fd_pr__pfet_01v8_lvt[id])
+if tail_id <= 0
+  echo "tail: no servo tail current"
+  quit 1
+end
 let servo_share = abs(@m.xpix.xshaper.xox1.msky130_fd_pr__pfet_01v8_lvt[id]) / tail_id
 echo "servo_margin_mv = $&servo_margin_mv"
 echo "servo_share = $&servo_share"

@@ -56,20 +56,21 @@ XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfe
 * DC current or offset reaches Rf. A pair senses the output against the
 * mirror diode and returns the offset current, which sets a high-pass near
 * 20 us on the replica path. The replica returns six times the leakage, up to
-* 300 nA at RANGE = 1, so the tail comes from the IKRUM pin in both ranges.
-* Degeneration holds the pair's gm near 0.6 uS at seven times the current, and
-* CC grows with it. More degeneration would push the replica output below the
-* mirror's VDSAT at 50 nA and ss_cold.
+* 300 nA at RANGE = 1, so the tails come from the IKRUM pin in both ranges.
+* Each side has its own tail, and the degeneration joins the two sources, so
+* it carries only the imbalance and takes no headroom from the tails at rest.
+* It holds the pair's gm near 0.6 uS, and CC grows with it.
 XOB   SERVO          SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ servo bias diode, IKRUM from the core
-XOT1  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ seven units of the bias diode, 420 nA against 300 nA of leakage imbalance
-XOT2  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOT3  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOT4  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOT5  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOT6  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOT7  offset_source  SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSA  offset_source  servo_a        VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1500                                                     $ degeneration 1.5 MOhm, the most that leaves room for 50 nA at ss_cold
-XRSX  offset_source  servo_x        VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1500                                                     $ matched to XRSA
+XOT1  servo_a        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ four units of the bias diode a side, 480 nA against 300 nA of leakage imbalance
+XOT2  servo_a        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT3  servo_a        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT4  servo_a        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT5  servo_x        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58      $ matched to XOT1 to XOT4
+XOT6  servo_x        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT7  servo_x        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOT8  servo_x        SERVO          VDDA           VDDA           sky130_fd_pr__pfet_01v8_lvt  W=1     L=4   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS1  servo_a        servo_middle   VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1600                                                     $ 3.2 MOhm in two units, so gm stays under the single-tail 0.53 uS at 240 nA a side
+XRS2  servo_middle   servo_x        VSSA  sky130_fd_pr__res_high_po  W=0.35  L=1600
 XOA1  replica_diode  replica_diode  servo_a        servo_a        sky130_fd_pr__pfet_01v8_lvt  W=2     L=2   ad=0.58 as=0.58 pd=4.58 ps=4.58      $ weak inversion, low VSG for XOT's headroom
 XOX1  replica_out    replica_out    servo_x        servo_x        sky130_fd_pr__pfet_01v8_lvt  W=2     L=2   ad=0.58 as=0.58 pd=4.58 ps=4.58      $ matched to XOA1
 XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.45  mult=64 m=64                                            $ CC 14.4 pF, 64 plates of 225 fF, for the degenerated servo's 0.6 uS

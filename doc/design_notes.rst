@@ -858,23 +858,39 @@ schematic with ``--samples 0``.
      - Seven times the tail gives the servo pair nearly three times the
        gm, so the high-pass of the replica path on CC moves up.
      - Degeneration of 1.5 MOhm a side and CC of 64 plates. Not fully
-       mended, see the next entry.
-   * - The degeneration cannot be raised far enough. With 2.5 MOhm a side
-       the undershoot at RANGE = 0 was 30.6 e- (tt), but at RANGE = 1 and
-       50 nA the replica output fell to the mirror's VDSAT and the servo
-       margin at ss_cold to 2 mV (``leakage``).
-     - The replica output must move by six times the leakage over the
-       servo's gm between 1 and 50 nA, about 0.45 V at 0.6 uS, and it is
-       held between the mirror's VDSAT (near 0.1 V) and the tail's headroom
-       above the diode. Any linear servo that carries 300 nA needs a gm near
-       0.6 uS at ss_cold, against 0.45 uS in the single-range design.
-     - Open. With 1.5 MOhm the undershoot is 40.2 e- at RANGE = 0 (tt, limit
-       40) and the servo margin at ss_cold and RANGE = 1 is 21 mV (limit
-       50). A 1/4 um servo device lowers the undershoot to 37.2 e- but
-       leaves -9 mV at ss_cold.
-   * - At RANGE = 1 a fast dip follows the peak, 77 e- at tt and 252 e- at
-       ff_hot after 8000 e- (``tail``), and at ff_hot with 50 nA the gain
-       moves by -4.7% and the residual reaches -1.47% (``leakage``).
+       mended, see the next two entries.
+   * - With the degeneration in series with each side, the servo margin at
+       ss_cold and RANGE = 1 was 21 mV (``tail``, limit 50). With 2.5 MOhm a
+       side it fell to 2 mV.
+     - At rest each side's 210 nA drops 0.3 V across its resistor, between
+       the tail and the pair.
+     - Two tails of four units, one a side, with 3.2 MOhm between the two
+       sources. The resistor carries only the imbalance, so the margin at
+       ss_cold and RANGE = 1 is 291 mV at 1 nA and 326 mV at 50 nA. The
+       small-signal gm is that of 1.6 MOhm a side, a little under the old
+       one at 240 nA a side.
+   * - The undershoot after 8000 e- at RANGE = 0 is 38.9 e- at tt and
+       76.4 e- at ff_hot (``tail``), against 19 to 31 e- before the range.
+     - The servo's gm of about 0.5 uS against 0.45 uS in the single-range
+       design, with CC at 64 plates. Degeneration beyond 1.6 MOhm a side
+       pushes the replica output at 50 nA toward the mirror's VDSAT.
+     - Open. A degeneration that RANGE shortens in part (large at RANGE = 0,
+       where the servo returns at most 30 nA) is the next step.
+   * - At ff_hot, RANGE = 1 and 50 nA the gain moved by -4.7% and the
+       residual reached -1.47% (``leakage``).
+     - The sensor model's EG of 0.1 eV made its leakage 1.62 times the
+       stated value at 70 C and 0.49 times it at -20 C. At 81 nA the
+       replica's imbalance is 486 nA, more than the servo's 420 nA tail, so
+       the replica output fell to 69 mV, XRM left saturation (-15 mV) and
+       the mirror no longer copied the A side.
+     - EG and XTI of zero in the sensor model, so each run sees its stated
+       leakage. The gain then moves by +0.46% and the residual is -0.65% at
+       ff_hot and 50 nA. Every hot and cold figure with leakage changes
+       with it.
+   * - At RANGE = 1 a fast dip follows the peak, 78.8 e- at tt, 77.0 e- at
+       ss_cold and 253.6 e- at ff_hot after 8000 e- (``tail``). At ss_cold
+       it sets the residual, -0.98% at 1 nA and -1.01% at 50 nA.
      - Not found yet. The dip lies 140 to 190 ns after the photon, where
-       tauF of about 60 ns meets the amplifier's own rise.
+       tauF of about 60 ns meets the amplifier's own rise. It does not move
+       with the servo.
      - Open.

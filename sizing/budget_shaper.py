@@ -23,9 +23,9 @@ DEVICES = [
     Device(CELL, "XOB",  "pfet_01v8_lvt", length=4, width=1,
            reason="servo bias diode, takes the IKRUM copy from the core in both ranges"),
     Device(CELL, "XOT*", "pfet_01v8_lvt", length=4, width=1,
-           reason="seven units of the bias diode, 420 nA against six times 50 nA of leakage"),
+           reason="four units of the bias diode a side, 480 nA against six times 50 nA of leakage"),
     Device(CELL, "XOA1", "pfet_01v8_lvt", length=2, width=2,
-           reason="weak inversion at 210 nA, low VSG for XOT's headroom; 1.5 MOhm degeneration sets the gm"),
+           reason="weak inversion at 240 nA, low VSG for XOT's headroom; 3.2 MOhm between the sources sets the gm"),
     Device(CELL, "XOX1", "pfet_01v8_lvt", length=2, width=2,
            reason="matched to XOA1"),
 
