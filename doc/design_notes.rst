@@ -889,7 +889,8 @@ schematic with ``--samples 0``.
        with it.
    * - At RANGE = 1 a fast dip follows the peak, 78.8 e- at tt, 77.0 e- at
        ss_cold and 253.6 e- at ff_hot after 8000 e- (``tail``). At ss_cold
-       it sets the residual, -0.98% at 1 nA and -1.01% at 50 nA.
+       it sets the residual, -0.98% at 1 nA and -1.01% at 50 nA, and at
+       ss_hot -0.88% and -1.08% (``leakage``, limit 1%).
      - Not found yet. The dip lies 140 to 190 ns after the photon, where
        tauF of about 60 ns meets the amplifier's own rise. It does not move
        with the servo.
