@@ -79,7 +79,7 @@ XCC   replica_out    SUM            sky130_fd_pr__cap_mim_m3_1    W=10.45  L=10.
 * Input network
 * -----------------------------------------------------------------------------
 
-XCD   IN    SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=70 m=70   $ Cd 350 fF, two units under 2k CF for the simulated zero
+XCD   IN    SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=66 m=66   $ Cd 330 fF, six units under 2k CF for the simulated zero with the servo on the replica nodes
 XCF   SHFB  SUM   sky130_fd_pr__cap_mim_m3_1  W=1.43  L=1.43  mult=5 m=5     $ Cf 25 fF, gain centred near 28 uV/e-
 XRF   SHFB  SUM   VSSA  sky130_fd_pr__res_high_po  W=0.35  L=803.3         $ Rf 0.80 MOhm, tauI 20 ns from the noise split
 

@@ -32,6 +32,8 @@ DEVICES = [
            reason="copy of the diode stack"),
     Device(CELL, "XCKRUM*",       "nfet_01v8", length=20, width=20,
            reason="two gate capacitors in inversion, CKRUM 5.8 pF"),
+    Device(CELL, "XCKRANGE*",     "nfet_01v8", length=20, width=20,
+           reason="three more CKRUM units on leak_range, 8.7 pF at RANGE = 1 only"),
     Device(CELL, "XLEAKPASS",     "nfet_01v8", length=0.5, width=0.42,
            reason="joins the switched stacks' gates to leak at RANGE = 1, long for low off leakage"),
     Device(CELL, "XLEAKOFF",      "nfet_01v8", length=0.5, width=0.42,
