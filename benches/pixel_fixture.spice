@@ -17,6 +17,9 @@
 .param tp_step  = 70.8m     $ 2210 e- on a 5 fF CTEST
 .param ttp      = 0.5u
 .param trim0 = 0  trim1 = 0  trim2 = 0  trim3 = 0  trim4 = 1
+.param range_to   = range   $ RANGE after t_range; the deck declares range
+.param t_range    = 1       $ far beyond every run unless a bench moves it
+.param range_edge = 1n      $ edge of the register output
 
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -49,8 +52,8 @@ Rtrim2  T2     TRIM2  1k
 Rtrim3  T3     TRIM3  1k
 Rtrim4  T4     TRIM4  1k
 
-* Krummenacher range from its register output
-Vrange  RNG    0      pwl(0 {start*vdd*range} {ramp} {vdd*range})
+* Krummenacher range from its register output, switched once at t_range
+Vrange  RNG    0      pwl(0 {start*vdd*range} {ramp} {vdd*range} {t_range} {vdd*range} {t_range+range_edge} {vdd*range_to})
 Rrange  RNG    RANGE  1k
 
 * test pulse, a step of tp_step through CTEST when tp_on is 1
