@@ -16,6 +16,7 @@ WATCH = 500e-6              # the gain and the baseline are judged this long aft
 END_WINDOW = 10e-6          # baseline at the end of the watch: the last 10 us before its photon
 PULSE = 5e-6                # each photon, its return and undershoot, kept out of the baseline
 SPAN = 500e-9               # a photon's peak lies within this of its start
+QUIET = 1e-6                # baseline before a photon, a few of the run's longest steps
 SIGNAL = "v(xpix.sh)"
 DIRECTIONS = (("up", 0, 1), ("down", 1, 0))
 
@@ -93,7 +94,7 @@ def settled(folder, name):
     """Settled baseline and 2210 e- height in the new range."""
     start, = reference_photons(folder / "settled_{}_photon.txt".format(name), count=1)
     time, values = read_run(folder / "settled_{}.dat".format(name), start)
-    level, _, height = photon_response(time, values, start)
+    level, _, height = photon_response(time, values, start, quiet=QUIET)
     return level, height
 
 
@@ -122,7 +123,7 @@ def direction_figures(folder, name, before, after):
         "settle_{}_us".format(name): (entry - change) * 1e6,
     }
     for photon in photons:
-        _, _, photon_height = photon_response(time, values, photon)
+        _, _, photon_height = photon_response(time, values, photon, quiet=QUIET)
         gain_error = 100 * (photon_height / height - 1)
         if photon == last:
             result["gain_error_{}_pct".format(name)] = gain_error

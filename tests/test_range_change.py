@@ -31,9 +31,9 @@ def pulse(moment, start, height):
     return height * delay * math.exp(1 - delay)
 
 
-def grid(stop, photons):
-    """20 ns steps, with 0.5 ns steps for 500 ns after each photon."""
-    picoseconds = set(range(0, int(round(stop * 1e12)) + 1, 20000))
+def grid(stop, photons, step=20e-9):
+    """Even steps, with 0.5 ns steps for 500 ns after each photon."""
+    picoseconds = set(range(0, int(round(stop * 1e12)) + 1, int(round(step * 1e12))))
     for photon in photons:
         first = int(round(photon * 1e12))
         picoseconds.update(range(first, first + 500001, 500))
@@ -56,6 +56,7 @@ class Run:
         self.gains = [1.0] * len(OFFSETS)
         self.offsets = OFFSETS
         self.stop = None
+        self.step = 20e-9
 
     def baseline(self, moment):
         volt_per_e = self.settled_height / 2210
@@ -77,7 +78,7 @@ class Run:
         photons = [CHANGE + offset for offset in self.offsets]
         stop = self.stop if self.stop is not None else photons[-1] + 1.5e-6
         lines = ["time v(xpix.sh)"]
-        for moment in grid(stop, photons):
+        for moment in grid(stop, photons, self.step):
             value = self.baseline(moment)
             value += sum(pulse(moment, photon, self.settled_height * gain) for photon, gain in zip(photons, self.gains))
             lines.append("{:.12e} {:.9f}".format(moment, value))
@@ -155,6 +156,14 @@ class KnownAnswers(Files, unittest.TestCase):
         self.assertAlmostEqual(result["baseline_error_up_e"], 15.0, delta=0.05)
         self.assertAlmostEqual(result["baseline_error_down_e"], 30.0, delta=0.05)
         self.assertAlmostEqual(result["gain_error_up_pct"], -50.0, delta=0.01)
+
+    def test_sparse_steps_before_each_photon(self):
+        self.up.offset_e = 20.0
+        self.up.step = 250e-9
+        self.up.gains = [1.0, 1.0, 1.0, 1.0, 1.0, 1.01]
+        result = self.figures()
+        self.assertAlmostEqual(result["baseline_error_up_e"], 20.0, delta=0.05)
+        self.assertAlmostEqual(result["gain_error_up_pct"], 1.0, delta=0.01)
 
     def test_idle_pin_settles_at_the_change(self):
         result = self.figures()
