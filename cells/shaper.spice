@@ -45,8 +45,8 @@ XRT5  replica_source VKRUM     VDDA            VDDA            sky130_fd_pr__pfe
 XRT6  replica_source VKRUM     VDDA            VDDA            sky130_fd_pr__pfet_01v8_lvt  W=1     L=4  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ tail unit, IKRUM
 
 * mirror load
-XRD   replica_diode  replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=4     L=2  ad=1.16 as=1.16 pd=8.58 ps=8.58      $ low VGS for the servo tail's headroom, mirror pole near 9 MHz
-XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=4     L=2  ad=1.16 as=1.16 pd=8.58 ps=8.58      $ matched to XRD
+XRD   replica_diode  replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=1     L=8  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ long for low noise current at RANGE = 1, mirror pole near 8 MHz; its VGS lifts the replica output clear of VDSAT at 50 nA
+XRM   replica_out    replica_diode  VSSA       VSSA            sky130_fd_pr__nfet_01v8      W=1     L=8  ad=0.29 as=0.29 pd=2.58 ps=2.58      $ matched to XRD
 
 * -----------------------------------------------------------------------------
 * Offset servo

@@ -14,9 +14,9 @@ DEVICES = [
            reason="Krummenacher unit, matched to XRA"),
     Device(CELL, "XRT*", "pfet_01v8_lvt", length=4, width=1,
            reason="copy of the VKRUM diode, six give 6 IKRUM"),
-    Device(CELL, "XRD",  "nfet_01v8", length=2, current=0.21e-6, gm_id=22.7,
-           reason="mirror diode at 180 nA plus the servo share, low VGS for the servo tail, pole near 9 MHz"),
-    Device(CELL, "XRM",  "nfet_01v8", length=2, current=0.21e-6, gm_id=22.7,
+    Device(CELL, "XRD",  "nfet_01v8", length=8, width=1,
+           reason="long mirror diode, low noise current at RANGE = 1 and room for the replica output at 50 nA, pole near 8 MHz"),
+    Device(CELL, "XRM",  "nfet_01v8", length=8, width=1,
            reason="matched to XRD"),
 
     # offset servo
