@@ -874,8 +874,9 @@ schematic with ``--samples 0``.
      - The servo's gm of about 0.5 uS against 0.45 uS in the single-range
        design, with CC at 64 plates. Degeneration beyond 1.6 MOhm a side
        pushes the replica output at 50 nA toward the mirror's VDSAT.
-     - Open. A degeneration that RANGE shortens in part (large at RANGE = 0,
-       where the servo returns at most 30 nA) is the next step.
+     - Mended with the two entries below. With Cd of 66 units and the
+       replica mirror at 1/8 um the undershoot at RANGE = 0 is 28 to 36 e-
+       over the corners (schematic).
    * - At ff_hot, RANGE = 1 and 50 nA the gain moved by -4.7% and the
        residual reached -1.47% (``leakage``).
      - The sensor model's EG of 0.1 eV made its leakage 1.62 times the
@@ -891,7 +892,22 @@ schematic with ``--samples 0``.
        ss_cold and 253.6 e- at ff_hot after 8000 e- (``tail``). At ss_cold
        it sets the residual, -0.98% at 1 nA and -1.01% at 50 nA, and at
        ss_hot -0.88% and -1.08% (``leakage``, limit 1%).
-     - Not found yet. The dip lies 140 to 190 ns after the photon, where
-       tauF of about 60 ns meets the amplifier's own rise. It does not move
-       with the servo.
-     - Open.
+     - Two causes. The first part, at 0.2 us, decays with tauF, and it
+       appeared at RANGE = 0 too (80.9 e- at tt on the extracted core): the
+       servo's 480 nA on the replica nodes leaves the replica's Gm a few per
+       cent under Cd/tauF, so the zero no longer meets the pole. Cd of 67
+       units took it to 35.6 e- at RANGE = 0 and 73 units to 131 e-. The
+       second part, near 1 us, is the leakage loop, which runs four times
+       faster at RANGE = 1 and takes the slow end of the return for
+       leakage.
+     - Cd of 66 units, three CKRUM units on leak_range (8.7 pF more at
+       RANGE = 1 only), and a replica mirror of 1/8 um. At RANGE = 1 the
+       residual is -0.38 to -0.63% at 1 nA and -0.43 to -0.69% at 50 nA,
+       and the undershoot 31 to 50 e- (``tail``, ``leakage``, every corner,
+       schematic).
+   * - ENC at RANGE = 1 was 255.2 e- at ss_hot (``enc``, limit 250).
+     - The replica mirror (W 4, L 2 um) at four times its current gave
+       70 e- and 67 e-, beside the switched sink and the pair.
+     - The mirror at 1/8 um: 243.5 e- at ss_hot and 209 e- at tt. A mirror
+       of 2/4 um gave 252.4 e-. The servo margin at ss_cold and RANGE = 1 is
+       then 100 mV at 1 nA and 143 mV at 50 nA.
