@@ -430,7 +430,9 @@ CF and CTEST are unit cells beside the input.
 The units of the second IKRUM range sit beside the stacks that they extend.
 The switched short units of the leakage path stand next to the pair, with the
 switched sink's drain on the IN column of the pair, and their long units fill
-a band of their own between the fixed long units and CKRUM. The switched
+a band of their own between the fixed long units and CKRUM. The three gate
+capacitors on leak_range take two rows between that band and CKRUM, and
+leak_range reaches their heads from the switched long units. The switched
 copies of the VKRUM mirror, the servo's copy of the pin diode and the switched
 copies of the VREF sink fill a band next to the mirror, and the switched copies
 of the VREF drop continue the drop. The leak switch, the RANGE inverter and
@@ -441,8 +443,8 @@ SERVO and RANGE are labelled at the edges of the core.
 Magic and the kit's KLayout deck find no DRC errors, netgen finds an LVS
 match, and Magic extracts the capacitance for every bench. The core alone is
 signed off by ``signoff run signoff/csa_core.toml``, which also holds the loop
-margin on its extracted netlist. The core measures 42.7 by 120.1 um
-(5,128 um2).
+margin on its extracted netlist. The core measures 42.7 by 162.8 um
+(6,951 um2).
 
 .. figure:: csa_core_layout.png
    :width: 70%

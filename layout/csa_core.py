@@ -297,12 +297,14 @@ def draw_krummenacher(d):
     short_y, pair_y = -230, 1650
     tap1_y, range_short_y, long_y = 3420, 4130, 6550
     tap2_y, range_long_y = 12200, 12910
-    range_tap_y, ckrum_y = 23560, 24640
-    tap3_y, mirror_y = 44910, 45620
-    tap4_y, range_mirror_y = 53770, 54480
-    tap5_y, hold_y, stacksink_y = 80170, 83750, 80880
-    level_tap_y, level_y, shift_y = 86500, 87180, 89230
-    top_tap_y = 98020
+    range_tap_y, ckrange_y = 23560, 24640
+    range_cap_tap_y, ckrange_high_y = 44910, 45990
+    ckrange_tap_y, ckrum_y = 66260, 67340
+    tap3_y, mirror_y = 87610, 88320
+    tap4_y, range_mirror_y = 96470, 97180
+    tap5_y, hold_y, stacksink_y = 122870, 126450, 123580
+    level_tap_y, level_y, shift_y = 129200, 129880, 131930
+    top_tap_y = 140720
 
     # short units of the sink and diode stacks, at the IN edge
     diode_short = strip(d, rows_x, short_y, "n", 500, [1000] * 10,
@@ -501,6 +503,22 @@ def draw_krummenacher(d):
     # substrate tap over the switched stacks
     vssa = [column(rows[-1], "VSSA") for rows in (sink_range_long, diode_range_long)]
     substrate_row(d, rows_x - 680, rows_end, range_tap_y, vssa + [(vssa_x, None, None)])
+
+    # CKRUM at RANGE = 1, three 20/20 units headed below, two a row
+    # The single unit lines up with the right unit of the first row, so the
+    # leak_range riser meets both heads.
+    ckrange = strip(d, rows_x, ckrange_y, "n", 20000, [20000, 20000], ["VSSA"] * 3,
+                    head="bottom")
+    ckrange_high = strip(d, rows_x + 20360, ckrange_high_y, "n", 20000, [20000], ["VSSA"] * 2,
+                         head="bottom")
+    gate_pin(d, ckrange, leak_range_x)
+    _, y = gate_pin(d, ckrange_high, leak_range_x)
+    m1(d, leak_range_x, pads[-1][1], y)
+
+    # substrate taps over the two rows
+    for pins, tap_y in ((ckrange, range_cap_tap_y), (ckrange_high, ckrange_tap_y)):
+        vssa = [(x, y0, y1) for _, x, y0, y1 in pins.columns]
+        substrate_row(d, rows_x - 680, rows_end, tap_y, vssa + [(vssa_x, None, None)])
 
     # CKRUM, two 20/20 units headed below
     ckrum = strip(d, rows_x, ckrum_y, "n", 20000, [20000, 20000], ["VSSA"] * 3, head="bottom")
