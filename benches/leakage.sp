@@ -17,16 +17,19 @@ Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE IBCSA IKRUM IBSH IBL IBDISC I
 * Sink margin
 * -----------------------------------------------------------------------------
 
-* Copies of the top units of both sink stacks, driven from the core's own
-* node voltages, give VDSAT by name, since the extracted core renumbers its
-* devices while its nets keep their names.
-Esinkdrain   sink_drain   0  IN                        0  1
-Esinkgate    sink_gate    0  xpix.xcore.xfeedback.leak 0  1
-Esinksource  sink_source  0  xpix.xcore.xfeedback.sink1 0 1
-Xsinkcopy    sink_drain   sink_gate  sink_source  0  sky130_fd_pr__nfet_01v8  W=0.5  L=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
-Erangegate   range_gate   0  xpix.xcore.xfeedback.leak_range  0  1
-Erangesource range_source 0  xpix.xcore.xfeedback.sink_range1 0  1
-Xrangecopy   sink_drain   range_gate range_source 0  sky130_fd_pr__nfet_01v8  W=1.5  L=1  ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Copies of the top units of both sink stacks give VDSAT by name, since the
+* extracted core renumbers its devices while its nets keep their names. The
+* sources take the core's node voltages after a first operating point. The
+* inner nets carry the extracted core's names (xfeedback_leak), since every
+* sign-off run simulates the drawn core, so this part does not run on the
+* core's schematic.
+Vsinkdrain   sink_drain    0  0
+Vsinkgate    sink_gate     0  0
+Vsinksource  sink_source   0  0
+Vrangegate   range_gate    0  0
+Vrangesource range_source  0  0
+Xsinkcopy    sink_drain   sink_gate   sink_source   0  sky130_fd_pr__nfet_01v8  W=0.5  L=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xrangecopy   sink_drain   range_gate  range_source  0  sky130_fd_pr__nfet_01v8  W=1.5  L=1  ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * -----------------------------------------------------------------------------
 * Photon
@@ -44,7 +47,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xpix.sh) v(xpix.aout) v(sink_drain) v(sink_source) v(range_source)
+save v(xpix.sh) v(xpix.aout) v(IN) v(xpix.xcore.xfeedback_leak) v(xpix.xcore.xfeedback_sink1)
++ v(xpix.xcore.xfeedback_leak_range) v(xpix.xcore.xfeedback_sink_range1)
++ v(sink_drain) v(sink_source) v(range_source)
 echo "$&range_setting" > range.txt
 
 * Each run sets the sensor model and the threshold after its reset, since a
@@ -148,6 +153,21 @@ if range_setting > 0.5
   reset
   altermod sensor is = 50n
   alter vvth dc = $threshold
+  op
+  let in_op = v(IN)
+  let leak_op = v(xpix.xcore.xfeedback_leak)
+  let sink_op = v(xpix.xcore.xfeedback_sink1)
+  let leak_range_op = v(xpix.xcore.xfeedback_leak_range)
+  let sink_range_op = v(xpix.xcore.xfeedback_sink_range1)
+  if leak_range_op < 0.2
+    echo "leakage: the switched sink's gate is off at RANGE = 1"
+    quit 1
+  end
+  alter vsinkdrain dc = $&in_op
+  alter vsinkgate dc = $&leak_op
+  alter vsinksource dc = $&sink_op
+  alter vrangegate dc = $&leak_range_op
+  alter vrangesource dc = $&sink_range_op
   op
   let sink_vds = v(sink_drain) - v(sink_source)
   let range_vds = v(sink_drain) - v(range_source)
