@@ -66,6 +66,7 @@ BENCH_SOURCES = {
     "overload":      EXTRACTED,
     "trim":          EXTRACTED,
     "inl":           EXTRACTED,
+    "range_change":  EXTRACTED,
     "discriminator": SCHEMATIC,
     "trim_dac":      SCHEMATIC,
     "model":         MODEL,

@@ -74,7 +74,9 @@ def plain_params(text):
 def read_back(sources, windows, stop, params=(), overrides=None, commands=(), fixture=None):
     """Charge in electrons that the sources push into IN within each (start, end) window."""
     fixture_text = fixture if fixture is not None else FIXTURE.read_text()
-    lines = ["photon read-back"] + param_lines(fixture_text) + list(params)
+    # every deck that includes the fixture declares the range, which the
+    # fixture's range_to refers to
+    lines = ["photon read-back", ".param range = 0"] + param_lines(fixture_text) + list(params)
     lines += [".param {} = {}".format(name, value) for name, value in (overrides or {}).items()]
     lines += list(sources) + ["Vread IN 0 0", ".control", "set num_threads=1"] + list(commands)
     lines.append("tran 0.01n {:.6e} 0 {:.6e}".format(stop, stop / 200))
