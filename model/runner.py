@@ -269,6 +269,7 @@ SHAPER_START = {"cd": 350e-15, "krep": 6, "rfs": 0.8e6, "gservo": 0.45e-6, "gma"
                 "ro": 91e3}
 
 
+RO_STARTS = (1, 4, 16)          # starting Ro of the shaper fit, in design values
 MISFIT_LIMIT = 0.05             # rms, in neper and radian: beyond it the fit has failed
 
 
@@ -294,8 +295,16 @@ def fit(frequency, impedance, shaper, top=30e6):
         trial = dict(start, **dict(zip(SHAPER_NAMES, values)))
         return complex_misfit(responses(trial, f)[1], h)
 
-    values, _ = levenberg_marquardt(shaper_misfit, [start[name] for name in SHAPER_NAMES])
-    start.update(zip(SHAPER_NAMES, values))
+    # The second pole can sit far from its design value (a wrong Co), and a
+    # start near it ends in a minimum that trades Cd and the replica for it,
+    # so the shaper fit starts from several values of Ro and keeps the best.
+    best = None
+    for scale in RO_STARTS:
+        trial_start = dict(start, ro=start["ro"] * scale)
+        values, cost = levenberg_marquardt(shaper_misfit, [trial_start[name] for name in SHAPER_NAMES])
+        if best is None or cost < best[1]:
+            best = (values, cost)
+    start.update(zip(SHAPER_NAMES, best[0]))
 
     def misfit(values):
         trial = dict(zip(NAMES, values))

@@ -33,6 +33,13 @@ class Fit(unittest.TestCase):
         self.assertAlmostEqual(fitted["cf"] / KNOWN["cf"], 2, delta=0.01)
         self.assertAlmostEqual(fitted["cd"] / KNOWN["cd"], 2, delta=0.01)
 
+    def test_slow_second_pole_is_seen(self):
+        slow = dict(KNOWN, ro=20 * KNOWN["ro"])
+        impedance, shaper = runner.responses(slow, FREQUENCY)
+        fitted, _ = runner.fit(FREQUENCY, impedance, shaper)
+        self.assertAlmostEqual(fitted["ro"] / KNOWN["ro"], 20, delta=0.2)
+        self.assertAlmostEqual(fitted["cd"] / KNOWN["cd"], 1, delta=0.01)
+
     def test_inverted_amplifier_response_is_refused(self):
         impedance, shaper = runner.responses(KNOWN, FREQUENCY)
         with self.assertRaises(runner.ModelError):
