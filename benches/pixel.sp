@@ -12,6 +12,7 @@ Caepix pixel: start-up, idle power, gain, photon train, baseline
 Xpix IN TP VTH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RANGE IBCSA IKRUM IBSH IBL IBDISC IDAC HIT VDDA VSSA pixel
 
 .param range = 0        $ Krummenacher range: 0 at the IKRUM pin current, 1 at four times it
+.csparam range_setting = range   $ the node RANGE would hide a vector named range
 
 * -----------------------------------------------------------------------------
 * Photons
@@ -55,29 +56,53 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* start-up from 0 V, idle supply current, one photon at the end
-alterparam start = 0
-reset
-save v(vdda) i(vdda) v(xpix.sh) v(xpix.aout)
-let t_end = settle + 1u
-tran 20n $&t_end
-let t_idle = settle - 5u
-let t_late = settle - 10n
-let t_early = settle - 10u
-let t_top = settle + 500n
-meas tran idle_a avg i(vdda) from=$&t_idle to=$&t_late
-meas tran sh_ramp find v(xpix.sh) at=$&t_late
-meas tran sh_early find v(xpix.sh) at=$&t_early
-meas tran aout_ramp find v(xpix.aout) at=$&t_late
-meas tran top_ramp max v(xpix.sh) from=$&settle to=$&t_top
-let power_uw = -idle_a * 1e6 * v(vdda)[length(v(vdda)) - 1]
-echo "power_uw = $&power_uw"
-let startup_drift_mv = (sh_ramp - sh_early) * 1e3
-echo "startup_drift_mv = $&startup_drift_mv"
-set sh_ramp = "$&sh_ramp"
-set aout_ramp = "$&aout_ramp"
-let peak_ramp = top_ramp - sh_ramp
-set peak_ramp = "$&peak_ramp"
+* At RANGE = 1 the deck takes only the figures of that range's rows: the
+* power from an idle run at the operating point, the gain and the photon
+* train. Start-up, test pulse and rate stay with RANGE = 0, which keeps the
+* CPU time of the five extra runs down.
+* Window times are made before the first analysis, so that they live in
+* the const plot and every later analysis sees them.
+let t_end = 0
+let t_base = 0
+let t_top = 0
+
+if range_setting < 0.5
+
+  * start-up from 0 V, idle supply current, one photon at the end
+  alterparam start = 0
+  reset
+  save v(vdda) i(vdda) v(xpix.sh) v(xpix.aout)
+  let t_end = settle + 1u
+  tran 20n $&t_end
+  let t_idle = settle - 5u
+  let t_late = settle - 10n
+  let t_early = settle - 10u
+  let t_top = settle + 500n
+  meas tran idle_a avg i(vdda) from=$&t_idle to=$&t_late
+  meas tran sh_ramp find v(xpix.sh) at=$&t_late
+  meas tran sh_early find v(xpix.sh) at=$&t_early
+  meas tran aout_ramp find v(xpix.aout) at=$&t_late
+  meas tran top_ramp max v(xpix.sh) from=$&settle to=$&t_top
+  let power_uw = -idle_a * 1e6 * v(vdda)[length(v(vdda)) - 1]
+  echo "power_uw = $&power_uw"
+  let startup_drift_mv = (sh_ramp - sh_early) * 1e3
+  echo "startup_drift_mv = $&startup_drift_mv"
+  set sh_ramp = "$&sh_ramp"
+  set aout_ramp = "$&aout_ramp"
+  let peak_ramp = top_ramp - sh_ramp
+  set peak_ramp = "$&peak_ramp"
+
+else
+
+  * idle supply current from the operating point
+  alterparam start = 1
+  reset
+  save v(vdda) i(vdda)
+  tran 20n 10u
+  meas tran idle_a avg i(vdda) from=5u to=10u
+  let power_uw = -idle_a * 1e6 * v(vdda)[length(v(vdda)) - 1]
+  echo "power_uw = $&power_uw"
+end
 
 * operating point
 alterparam start = 1
@@ -92,10 +117,12 @@ echo "sh_v = $&v(xpix.sh)"
 echo "vkrum_v = $&v(xpix.vkrum)"
 echo "vref_v = $&v(xpix.vref)"
 set aout_op = "$&v(xpix.aout)"
-let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
-echo "startup_error_mv = $&startup_error_mv"
-let startup_aout_mv = ($aout_ramp - $aout_op) * 1e3
-echo "startup_aout_mv = $&startup_aout_mv"
+if range_setting < 0.5
+  let startup_error_mv = ($sh_ramp - $sh_op) * 1e3
+  echo "startup_error_mv = $&startup_error_mv"
+  let startup_aout_mv = ($aout_ramp - $aout_op) * 1e3
+  echo "startup_aout_mv = $&startup_aout_mv"
+end
 
 * The discriminator loads SH differently on either side of its threshold,
 * so the calibration runs with VTH at half the 2210 e- peak of a coarse run.
@@ -135,32 +162,35 @@ echo "$&vth_set $&base $&e_per_v" > threshold.txt
 set vth_set = "$&vth_set"
 set e_per_v = "$&e_per_v"
 
-* The start-up photon ran on the coarse step and at the fixture's threshold
-* of the start-up run, so it is compared with the same photon on the same
-* step and threshold from the operating point.
-alter vvth dc = 1.0
-tran 20n $&t_end
-let t_base = tcal - 10n
-let t_top = tcal + 500n
-meas tran base_coarse find v(xpix.sh) at=$&t_base
-meas tran top_coarse max v(xpix.sh) from=$&tcal to=$&t_top
-let startup_gain_pct = ($peak_ramp / (top_coarse - base_coarse) - 1) * 100
-echo "startup_gain_pct = $&startup_gain_pct"
+if range_setting < 0.5
 
-* test pulse through CTEST against the calibration photon
-alterparam cal_on = 0
-alterparam tp_on = 1
-reset
-alter vvth dc = $vth_pre
-save v(xpix.sh)
-tran 0.2n $&t_end
-let t_base = ttp - 10n
-let t_top = ttp + 500n
-meas tran base_tp find v(xpix.sh) at=$&t_base
-meas tran top_tp max v(xpix.sh) from=$&ttp to=$&t_top
-let testpulse_error_pct = ((top_tp - base_tp) / $peak_cal - 1) * 100
-echo "testpulse_error_pct = $&testpulse_error_pct"
-alterparam tp_on = 0
+  * The start-up photon ran on the coarse step and at the fixture's threshold
+  * of the start-up run, so it is compared with the same photon on the same
+  * step and threshold from the operating point.
+  alter vvth dc = 1.0
+  tran 20n $&t_end
+  let t_base = tcal - 10n
+  let t_top = tcal + 500n
+  meas tran base_coarse find v(xpix.sh) at=$&t_base
+  meas tran top_coarse max v(xpix.sh) from=$&tcal to=$&t_top
+  let startup_gain_pct = ($peak_ramp / (top_coarse - base_coarse) - 1) * 100
+  echo "startup_gain_pct = $&startup_gain_pct"
+
+  * test pulse through CTEST against the calibration photon
+  alterparam cal_on = 0
+  alterparam tp_on = 1
+  reset
+  alter vvth dc = $vth_pre
+  save v(xpix.sh)
+  tran 0.2n $&t_end
+  let t_base = ttp - 10n
+  let t_top = ttp + 500n
+  meas tran base_tp find v(xpix.sh) at=$&t_base
+  meas tran top_tp max v(xpix.sh) from=$&ttp to=$&t_top
+  let testpulse_error_pct = ((top_tp - base_tp) / $peak_cal - 1) * 100
+  echo "testpulse_error_pct = $&testpulse_error_pct"
+  alterparam tp_on = 0
+end
 
 * photon train at half the calibration peak
 alterparam cal_on = 0
@@ -178,15 +208,17 @@ echo "$&t4 $&q4" >> photons.txt
 echo "$&t5 $&q5" >> photons.txt
 echo "$&t6 $&q6" >> photons.txt
 
-* baseline under 1 Mcps
-alterparam train_on = 0
-alterparam rate_on = 1
-reset
-save v(xpix.sh)
-tran 2n 40u
-meas tran rate_base avg v(xpix.sh) from=36.95u to=36.99u
-let baseline_shift_rate_e = (rate_base - $sh_op) * $e_per_v
-echo "baseline_shift_rate_e = $&baseline_shift_rate_e"
+if range_setting < 0.5
+  * baseline under 1 Mcps
+  alterparam train_on = 0
+  alterparam rate_on = 1
+  reset
+  save v(xpix.sh)
+  tran 2n 40u
+  meas tran rate_base avg v(xpix.sh) from=36.95u to=36.99u
+  let baseline_shift_rate_e = (rate_base - $sh_op) * $e_per_v
+  echo "baseline_shift_rate_e = $&baseline_shift_rate_e"
+end
 .endc
 
 .end
