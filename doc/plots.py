@@ -69,6 +69,7 @@ BENCH_SOURCES = {
     "discriminator": SCHEMATIC,
     "trim_dac":      SCHEMATIC,
     "model":         MODEL,
+    "range_change":  EXTRACTED,
 }
 
 # The rate bench fits the Verilog-A model's trains, and compares one of them
@@ -144,6 +145,7 @@ def read_config(path=CONFIG, seen=None):
 class Value:
     row: str
     corner: str
+    settings: tuple         # (parameter, value text) of the row's at, as signoff orders them
     sample: int
     statistic: str
     count: int
@@ -151,8 +153,34 @@ class Value:
     unit: str
 
 
-WHERE = re.compile(r"(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
+SETTING = re.compile(r"([a-z]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[fpnumk])?)", re.I)
+WHERE = re.compile(r"(?P<corner>\w+)(?P<settings>(?: [A-Za-z]\w*=\S+)*)"
+                   r"(?: sample (?P<sample>\d+)|, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
+SETTING_NAMES = {"range": "RANGE"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+def read_settings(text):
+    """Deck parameters of a place, such as ' range=1.0', as (name, value) pairs."""
+    settings = []
+    for field in text.split():
+        match = SETTING.fullmatch(field)
+        if not match:
+            raise PlotError("'{}' is not a setting".format(field))
+        if match[1].lower() in [name for name, _ in settings]:
+            raise PlotError("{} is set twice".format(match[1]))
+        settings.append((match[1].lower(), match[2]))
+    return tuple(settings)
+
+
+def setting_text(settings):
+    """Settings as the table prints them, RANGE = 1 for range=1.0."""
+    def shown(value):
+        try:
+            return number(float(value))
+        except ValueError:
+            return value
+    return ", ".join("{} = {}".format(SETTING_NAMES.get(name, name), shown(value)) for name, value in settings)
 
 
 def read_values(path, corners):
@@ -176,6 +204,10 @@ def read_values(path, corners):
         if not match or match["corner"] not in corners:
             raise PlotError("{}:{}: unknown place '{}'".format(path, number, where))
         try:
+            settings = read_settings(match["settings"])
+        except PlotError as error:
+            raise PlotError("{}:{}: {} in '{}'".format(path, number, error, where))
+        try:
             value = float(text)
         except ValueError:
             raise PlotError("{}:{}: '{}' is not a number".format(path, number, text))
@@ -184,7 +216,7 @@ def read_values(path, corners):
         if (row, where) in seen:
             raise PlotError("{}:{}: {} at {} is given twice".format(path, number, row, where))
         seen.add((row, where))
-        values.append(Value(row, match["corner"], int(match["sample"]) if match["sample"] else None,
+        values.append(Value(row, match["corner"], settings, int(match["sample"]) if match["sample"] else None,
                             match["statistic"], int(match["count"]) if match["count"] else None, value, unit))
     if not values:
         raise PlotError("{}: no values".format(path))
@@ -221,28 +253,30 @@ def limit_text(spec):
 
 
 def table_rows(values, config):
-    """One line a row: name, limit, unit, source, least, greatest and a cell a corner."""
+    """One line a row and setting: name, limit, unit, source, least, greatest and a cell a corner."""
     order, groups = [], {}
     for value in values:
         if value.row not in config.specs:
             raise PlotError("row {} is not in the configuration".format(value.row))
-        if value.row not in groups:
-            order.append(value.row)
-        groups.setdefault(value.row, []).append(value)
+        key = (value.row, value.settings)
+        if key not in groups:
+            order.append(key)
+        groups.setdefault(key, []).append(value)
 
     lines = []
-    for row in order:
-        group, spec = groups[row], config.specs[row]
+    for row, settings in order:
+        group, spec = groups[(row, settings)], config.specs[row]
+        row_text = "{} at {}".format(row, setting_text(settings)) if settings else row
         units = {value.unit for value in group}
         if len(units) != 1:
-            raise PlotError("row {} has the units {}".format(row, sorted(units)))
+            raise PlotError("row {} has the units {}".format(row_text, sorted(units)))
         note = ""
         cells = {}
         for corner in config.corners:
             here = [value for value in group if value.corner == corner]
             kinds = {(value.sample is not None, value.statistic) for value in here}
             if len(kinds) > 1:
-                raise PlotError("row {} mixes samples and single values at {}".format(row, corner))
+                raise PlotError("row {} mixes samples and single values at {}".format(row_text, corner))
             if not here:
                 cells[corner] = ""
             elif here[0].sample is not None:
@@ -252,9 +286,9 @@ def table_rows(values, config):
                 if here[0].statistic:
                     note = "{} of {} samples".format(here[0].statistic, here[0].count)
             else:
-                raise PlotError("row {} has {} values at {}".format(row, len(here), corner))
+                raise PlotError("row {} has {} values at {}".format(row_text, len(here), corner))
         numbers = [value.value for value in group]
-        lines.append({"row": row, "note": note, "limit": limit_text(spec), "unit": units.pop(),
+        lines.append({"row": row, "settings": settings, "note": note, "limit": limit_text(spec), "unit": units.pop(),
                       "source": source_of(spec["figure"]), "least": number(min(numbers)),
                       "greatest": number(max(numbers)), "cells": cells})
     return lines
@@ -274,7 +308,9 @@ def table_text(lines, corners, label):
         "   :widths: " + " ".join(str(width) for width in widths),
         "",
     ]
-    rows = [header] + [["``{}``".format(line["row"]) + (" ({})".format(line["note"]) if line["note"] else ""),
+    rows = [header] + [["``{}``".format(line["row"])
+                        + (" at {}".format(setting_text(line["settings"])) if line["settings"] else "")
+                        + (" ({})".format(line["note"]) if line["note"] else ""),
                         line["limit"], line["unit"], line["source"], line["least"], line["greatest"]]
                        + [line["cells"][corner] for corner in corners] for line in lines]
     for row in rows:
@@ -461,7 +497,7 @@ def check_trim(trim, values, config):
     """The spreads of the logs against the run's own sigma rows."""
     for figure, thresholds in (("trim.untrimmed_e", trim.untrimmed), ("trim.trimmed_e", trim.trimmed)):
         rows = [value for value in values_of(values, config, figure)
-                if value.statistic == "sigma" and value.corner == trim.corner]
+                if value.statistic == "sigma" and value.corner == trim.corner and not value.settings]
         if not rows:
             raise PlotError("values.csv has no sigma of {} at {}".format(figure, trim.corner))
         for row in rows:
@@ -706,7 +742,8 @@ def make(run, label, out, config_path=CONFIG, only=tuple(OUTPUTS)):
             if noise.corner != corner:
                 raise PlotError("enc/{}/post.log is headed corner {}".format(corner, noise.corner))
             expected = [value for value in values_of(values, config, "enc.enc_e")
-                        if value.corner == corner and value.sample is None and not value.statistic]
+                        if value.corner == corner and value.sample is None and not value.statistic
+                        and not value.settings]
             if not expected:
                 raise PlotError("values.csv has no enc.enc_e at {}".format(corner))
             if any(abs(value.value - noise.total) > ENC_TOLERANCE_E for value in expected):

@@ -324,11 +324,54 @@ class Table(Scratch):
         for name in ("model_agreement", "count_rate"):
             self.assertEqual(rows[name]["source"], plots.MODEL)
 
+    def test_range_rows_have_their_own_lines(self):
+        path = self.run / "values.csv"
+        path.write_text(path.read_text() + "gain_range1,tt range=1.0,30.5,uV/e-,schematic\n"
+                        "gain_range1,ss_hot range=1.0,24.0,uV/e-,schematic\n")
+        rows = self.rows(self.run)
+        high = rows["gain_range1"]
+        self.assertEqual(high["settings"], (("range", "1.0"),))
+        self.assertEqual((high["least"], high["greatest"]), ("24", "30.5"))
+        self.assertEqual([high["cells"][corner] for corner in CORNERS], ["30.5", "", "24", "", ""])
+        self.assertEqual(high["limit"], "20 to 40")
+        self.assertEqual((rows["gain"]["least"], rows["gain"]["greatest"]), ("22", "34"))
+
+        config = plots.read_config()
+        lines = plots.table_rows(plots.read_values(path, config.corners), config)
+        text = plots.table_text(lines, config.corners, "case run").splitlines()
+        self.assertIn("   * - ``gain_range1`` at RANGE = 1", text)
+        self.assertIn("   * - ``gain``", text)
+
+    def test_one_row_at_two_settings(self):
+        # signoff sim --at range=0,1 prints every row at both
+        path = self.run / "values.csv"
+        path.write_text(path.read_text() + "gain,tt range=0.0,28.0,uV/e-,schematic\n"
+                        "gain,tt range=1.0,31.0,uV/e-,schematic\n")
+        config = plots.read_config()
+        lines = [line for line in plots.table_rows(plots.read_values(path, config.corners), config)
+                 if line["row"] == "gain"]
+        self.assertEqual([(line["settings"], line["cells"]["tt"]) for line in lines],
+                         [((), "28"), ((("range", "0.0"),), "28"), ((("range", "1.0"),), "31")])
+
+    def test_samples_at_a_setting(self):
+        path = self.run / "values.csv"
+        path.write_text(path.read_text() + "".join(
+            "tail_residual_mismatch_range1,tt range=1.0 sample {},{},%,schematic\n".format(index, residual)
+            for index, residual in ((1, -0.6), (2, -0.7), (3, -0.65))))
+        line = self.rows(self.run)["tail_residual_mismatch_range1"]
+        self.assertEqual(line["cells"]["tt"], "3 samples")
+        self.assertEqual((line["least"], line["greatest"]), ("-0.7", "-0.6"))
+
+    def test_setting_text(self):
+        self.assertEqual(plots.setting_text((("range", "1.0"),)), "RANGE = 1")
+        self.assertEqual(plots.setting_text((("temp", "-40"), ("cload", "1p"))), "temp = -40, cload = 1p")
+
     def test_source_map(self):
         self.assertEqual(plots.source_of("rate.tau_ns"), plots.MODEL)
         self.assertEqual(plots.source_of("model.peak_error_pct"), plots.MODEL)
         self.assertEqual(plots.source_of("shaper_loop.phase_margin_deg"), plots.EXTRACTED)
         self.assertEqual(plots.source_of("trim_dac.lsb_na"), plots.SCHEMATIC)
+        self.assertEqual(plots.source_of("range_change.baseline_error_up_e"), plots.EXTRACTED)
         for figure in ("rate.miscounts", "counter.errors", "csa_core.area_um2"):
             with self.assertRaises(PlotError):
                 plots.source_of(figure)
@@ -369,6 +412,34 @@ class Table(Scratch):
         self.spoil("values.csv", "gain,tt,", "gain,nokit_tt,")
         with self.assertRaises(PlotError):
             plots.read_values(self.run / "values.csv", CORNERS)
+
+    def test_places_with_settings(self):
+        path = self.run / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n"
+                        "gain_range1,ss_cold range=1.0,25.0,uV/e-,schematic\n"
+                        "tail_residual_mismatch_range1,tt range=1.0 sample 3,-0.6,%,schematic\n"
+                        "threshold_dispersion,\"tt range=1.0, sigma of 30 samples\",9.5,e- rms,schematic\n"
+                        "gain,ff_hot temp=-40 cload=1p,31.0,uV/e-,schematic\n")
+        found = plots.read_values(path, CORNERS)
+        self.assertEqual([(value.corner, value.settings, value.sample, value.statistic, value.count)
+                          for value in found],
+                         [("ss_cold", (("range", "1.0"),), None, None, None),
+                          ("tt", (("range", "1.0"),), 3, None, None),
+                          ("tt", (("range", "1.0"),), None, "sigma", 30),
+                          ("ff_hot", (("temp", "-40"), ("cload", "1p")), None, None, None)])
+        self.assertEqual(found[0].value, 25.0)
+
+    def test_place_without_settings_keeps_none(self):
+        gain = plots.read_values(RUN / "values.csv", CORNERS)[1]
+        self.assertEqual((gain.row, gain.corner, gain.settings), ("gain", "tt", ()))
+
+    def test_garbled_setting(self):
+        for where in ("tt range=one", "tt range=", "tt range 1.0", "tt =1.0", "tt range=1.0.0",
+                      "tt range=1.0 range=0.0", "tt range=1.0 sample", "tt sample 3 range=1.0"):
+            path = self.run / "values.csv"
+            path.write_text("row,where,value,unit,netlist\ngain_range1,{},25.0,uV/e-,schematic\n".format(where))
+            with self.assertRaises(PlotError, msg=where):
+                plots.read_values(path, CORNERS)
 
     def test_value_twice(self):
         path = self.run / "values.csv"
@@ -443,6 +514,11 @@ class Outputs(Scratch):
         self.spoil("values.csv", "enc,ss_hot,140.03", "enc,ss_hot,150.03")
         with self.assertRaises(PlotError):
             plots.make(self.run, "case run", self.folder / "out", only=("enc",))
+
+    def test_noise_check_leaves_out_other_settings(self):
+        path = self.run / "values.csv"
+        path.write_text(path.read_text() + "enc_range1,tt range=1.0,245.6,e- rms,schematic\n")
+        plots.make(self.run, "case run", self.folder / "out", only=("enc",))
 
     def test_label_needed(self):
         with self.assertRaises(PlotError):
