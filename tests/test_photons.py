@@ -75,6 +75,10 @@ def read_back(sources, windows, stop, params=(), overrides=None, commands=(), fi
     """Charge in electrons that the sources push into IN within each (start, end) window."""
     fixture_text = fixture if fixture is not None else FIXTURE.read_text()
     lines = ["photon read-back"] + param_lines(fixture_text) + list(params)
+
+    # The fixture's range_to follows the deck's own range, which a bare source does not bring.
+    if not any(re.match(r"\.param\s+range\s*=", line, re.I) for line in lines):
+        lines.append(".param range = 0")
     lines += [".param {} = {}".format(name, value) for name, value in (overrides or {}).items()]
     lines += list(sources) + ["Vread IN 0 0", ".control", "set num_threads=1"] + list(commands)
     lines.append("tran 0.01n {:.6e} 0 {:.6e}".format(stop, stop / 200))
