@@ -490,6 +490,13 @@ The failures below were met on the block benches ``discriminator`` and
        deepens until about 1.3 us and lasts beyond 12 us.
      - The window ended at the next photon of the pixel train.
      - Bench ``tail``: a lone 8000 e- photon watched for 12 us.
+   * - Every figure with leakage at a hot or cold corner ran at another
+       leakage than its row states: 1 nA read 1.62 nA at 70 C and 0.49 nA
+       at -20 C.
+     - The sensor diode's model carried an EG of 0.1 eV, which scales its
+       saturation current, and so the leakage, with temperature.
+     - EG of zero beside XTI of zero, so the leakage is the stated value at
+       every temperature.
 
 5. Layout of the core
 =====================
@@ -832,6 +839,12 @@ what failed on the way.
        slower than exp(-NIN tau).
      - The fitted trains sit at NIN tau from 0.02 to 0.25 of a first
        estimate from a 2 Mcps train, around the 10% loss point.
+   * - The rate bench refused a model waveform because its time did not
+       increase.
+     - The runner wrote times with 10 digits. In a millisecond train the
+       solver's steps near two close photon edges fall below that
+       resolution, so neighbouring points shared one time.
+     - The runner writes 15 digits (``option numdgt=15``).
 
 9. Second IKRUM range
 =====================

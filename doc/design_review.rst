@@ -255,7 +255,8 @@ The figures come from the same run as those of section 1.
      - Fixed. Every shaper device keeps 98 mV or more; the discriminator's
        input pair keeps 170 mV at the slow crossing.
 
-The review moved one port. Its block ports, as changed, are listed below.
+The review moved one port, and the second IKRUM range (section 3) added
+SERVO and RANGE. The block ports, as they now stand, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -264,8 +265,63 @@ The review moved one port. Its block ports, as changed, are listed below.
    * - Block
      - Ports
    * - ``krummenacher``
-     - IN FB IKRUM VKRUM VREF VDDA VSSA
+     - IN FB IKRUM VKRUM VREF SERVO RANGE VDDA VSSA
    * - ``csa_core``
-     - IN TP AOUT FB IBCSA IKRUM VKRUM VREF VDDA VSSA
+     - IN TP AOUT FB IBCSA IKRUM VKRUM VREF SERVO RANGE VDDA VSSA
    * - ``shaper``
-     - IN SUM SHA SHFB SH VKRUM VREF IBSH IBL VDDA VSSA
+     - IN SUM SHA SHFB SH VKRUM VREF SERVO IBSH IBL VDDA VSSA
+
+3. Review of the drawn core and the plan for the later work
+===========================================================
+
+The drawn core and the model were run again outside CI, and the plan for
+the second IKRUM range and the pixel logic was reviewed by reading before
+any of it was built. The table gives the rows that the second IKRUM range
+settles, with the repair and the run that covers each. The CI run of commit
+90c0a74 stopped in the unit tests before sign-off, so the status column gives
+what is built and no run figure yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+     - Status
+   * - R12
+     - The drawn pair's FB devices ended their diffusion 0.36 um past the
+       gate while the VREF devices' diffusion ran on, a length-of-diffusion
+       stress difference that the extraction does not see.
+     - minor
+     - The redrawn core runs the pair's diffusion on through a shorted
+       dummy at each end, so every pair device has the same diffusion on
+       both sides.
+     - Layout read; LVS in ``signoff run signoff/csa_core.toml``.
+     - Drawn.
+   * - P1
+     - At RANGE = 1 with 50 nA of leakage the replica pushes 300 nA of
+       offset into its servo, whose tail was one VKRUM unit (60 nA, or
+       240 nA if it followed RANGE). The replica's output runs to a rail and
+       the pole-zero is lost.
+     - blocking
+     - The servo's tail comes from an unswitched copy of the IKRUM pin diode
+       (port SERVO) in both ranges: two tails of four units, 480 nA in all,
+       with 3.2 MOhm between the pair's sources.
+     - ``servo_headroom_range1`` in ``tail``; ``servo_headroom_50na``,
+       ``gain_leakage_50na`` and ``residual_leakage_50na`` in ``leakage``;
+       every corner.
+     - Built in the cells and the drawing.
+   * - P5
+     - At RANGE = 1 the leakage path's one diode and sink stacks would
+       carry 120 to 145 nA, four to five times their density, so the sink
+       leaves saturation at ff_hot.
+     - serious
+     - A switched diode and sink stack, three units wide. Their gates
+       (leak_range) are joined to leak by XLEAKPASS at RANGE = 1 and held at
+       VSSA otherwise, so no switch sits on IN.
+     - ``sink_headroom_50na`` in ``leakage``, every corner; the planted
+       fault ``range_sink_missing`` must fail ``tail_residual_range1``.
+     - Built in the cells and the drawing.
