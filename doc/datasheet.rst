@@ -14,7 +14,9 @@ is -20 to 70 C.
 
 A charge amplifier integrates the input charge on CF, and a Krummenacher
 network discharges CF with an exponential return and sinks the sensor
-leakage. The feedback current IKRUM sets the return. A CR-RC shaper cancels
+leakage. The feedback current IKRUM sets the return, and the pin RANGE runs
+the network at four times IKRUM for sensors that leak up to 50 nA (section
+9). A CR-RC shaper cancels
 the return pole with a replica of the Krummenacher pair and forms a unipolar
 pulse on SH. A two-stage open-loop discriminator compares SH with VTH, and a
 5-bit current-steering DAC moves the baseline pixel by pixel to trim the
@@ -24,7 +26,7 @@ threshold. The signal path is shown below.
 
             TP --| CTEST                 +---------- CF -----------+
                    |                     |                         |
-   sensor --> IN --+------ csa ------- AOUT ===== FB ------- krummenacher (IKRUM)
+   sensor --> IN --+------ csa ------- AOUT ===== FB ------- krummenacher (IKRUM, RANGE)
                                          |                   VKRUM |
                                          v                         v
                    TRIM[4:0] -> trim_dac -> SUM -- shaper -- SHA ===== SHFB
@@ -88,7 +90,8 @@ NMOS to VSSA takes it and each block mirrors it.
      - Function
    * - IN
      - input
-     - holes in, sensor of 150 fF and up to 1 nA leakage
+     - holes in, sensor of 150 fF with 1 nA leakage, up to 50 nA at
+       RANGE = 1
      - charge amplifier input
    * - TP
      - input
@@ -102,6 +105,11 @@ NMOS to VSSA takes it and each block mirrors it.
      - input
      - 0 V or VDDA, through 1 kOhm
      - trim code, TRIM0 is the LSB and code 16 is the middle
+   * - RANGE
+     - input
+     - 0 V or VDDA, through 1 kOhm
+     - Krummenacher range, 0 for the IKRUM pin current and 1 for four times
+       it (section 9)
    * - IBCSA
      - bias
      - 3 uA
@@ -109,7 +117,7 @@ NMOS to VSSA takes it and each block mirrors it.
    * - IKRUM
      - bias
      - 60 nA
-     - Krummenacher tail, VREF stack and replica tail
+     - Krummenacher tail, VREF stack, replica tail and offset servo tail
    * - IBSH
      - bias
      - 1 uA
@@ -199,14 +207,14 @@ or sample of a row. The table below lists every row of the run.
 4. Pulse shape
 ==============
 
-The shaper feeds Cd (350 fF, 70 units) and a replica transconductor into
+The shaper feeds Cd (330 fF, 66 units) and a replica transconductor into
 its virtual ground SUM. The replica is twelve Krummenacher units a side
 with six copies of the Krummenacher tail, so its transconductance and the
 feedback resistance of the network come from one current and one device bin,
 and the zero that it forms stays on the return pole over temperature and
-process. The replica reaches SUM through CC (9 pF), and a servo with a 20 us
-corner returns its DC current, so neither leakage nor the replica's offset
-moves the baseline. Rf Cf (0.80 MOhm, 25 fF) sets tauI to 20 ns, and Ro Co
+process. The replica reaches SUM through CC (14.4 pF, 64 plates), and an
+offset servo returns its DC current, so neither leakage nor the replica's
+offset moves the baseline. Rf Cf (0.80 MOhm, 25 fF) sets tauI to 20 ns, and Ro Co
 (91 kOhm, 160 fF) with the discriminator's input sets tauO near 16 ns. CF,
 CTEST, Cd, Cf and Co are all units of one 5 fF cap_mim_m3_1 cell, so their
 ratios hold over the capacitor corners.
@@ -417,8 +425,59 @@ shape. The model's peak comes within 0.2 ns of the transistors' (36.1 ns at
 tt, 46.3 ns at ss_hot, 27.7 ns at ff_cold), and its width at half height
 within 0.2 ns (48.4, 65.6 and 34.8 ns).
 
-9. Drawn core
-=============
+9. Second IKRUM range
+=====================
+
+RANGE sets the current of the Krummenacher network. At RANGE = 0 it is the
+IKRUM pin current (60 nA), and at RANGE = 1 four times it, so the network
+absorbs up to 50 nA of sensor leakage and AOUT returns faster. The peak gain
+does not depend on tauF (section 4).
+
+The switching sits on the bias side only. At RANGE = 1 three more units of
+the IKRUM mirror, of the VREF stack's sink and of the XSHIFT pair are
+switched in, and a diode and sink stack three units wide joins the leakage
+path. The Krummenacher tail, the replica tails, VREF and the leakage path
+thus scale together at one current density, while the pair and the replica
+keep their units, so the zero stays on the return pole. The switched stacks'
+gates (leak_range) are joined to leak by XLEAKPASS at RANGE = 1 and held at
+VSSA otherwise, so no switch sits on IN, FB, AOUT, SUM or the replica's
+signal path. Three CKRUM units on leak_range add 8.7 pF to the leakage
+loop's hold at RANGE = 1 only, where that loop runs four times faster.
+
+The offset servo does not follow RANGE. At 50 nA of leakage the replica,
+with six times the pair's tail on the same AOUT and VREF, returns 300 nA
+through the servo. Its tail therefore comes from an unswitched copy of the
+IKRUM pin diode in the core, carried to the shaper on SERVO: two tails of
+four units, 480 nA in all, with 3.2 MOhm between the servo pair's sources.
+The pin and the port that the range adds are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Name
+     - Blocks
+     - Function
+   * - RANGE
+     - ``pixel``, ``csa_core``, ``krummenacher``
+     - CMOS level, 0 V or VDDA: 0 for the IKRUM pin current, 1 for four
+       times it
+   * - SERVO
+     - ``csa_core``, ``krummenacher``, ``shaper``
+     - gate of the unswitched copy of the IKRUM pin diode, which biases the
+       offset servo's tails
+
+A change of RANGE is a mode change. The baseline makes a large excursion
+just after it, while VKRUM's hold, CKRUM and CC settle to the new currents.
+500 us after each change, at tt and ss_cold, the baseline between photons
+must lie within 40 e- of its settled level and a 2210 e- peak within 2% of
+its settled value (project rows ``range_baseline_up``,
+``range_baseline_down``, ``range_gain_up`` and ``range_gain_down``, bench
+``range_change``). A configuration load that changes RANGE is therefore
+followed by 500 us before counting, which covers the excursion.
+
+10. Drawn core
+==============
 
 The core ``csa_core`` is drawn by the gdstk script ``layout/csa_core.py``,
 which places and wires devices drawn by the helpers of ``layout/devices.py``.
@@ -451,7 +510,7 @@ margin on its extracted netlist. The core measures 42.7 by 162.8 um
 
    Layout of ``csa_core``, rendered by ``layout/render.py``.
 
-10. Changes from the 40 nm counting pixels
+11. Changes from the 40 nm counting pixels
 ==========================================
 
 The Krummenacher feedback follows the counting pixels in 40 nm CMOS of

@@ -5,13 +5,15 @@ detector on SKY130. It integrates the hole charge of a silicon sensor pixel
 (150 fF, 1 nA leakage) on a charge amplifier with Krummenacher feedback,
 cancels the feedback pole in a CR-RC shaper, and gives the pixel counter one
 CMOS pulse on HIT for each photon above a threshold that a 5-bit DAC trims
-pixel by pixel. The reference photon is 8 keV (2210 e-), the supply is 1.7 to
-1.9 V and the temperature range is -20 to 70 C.
+pixel by pixel. The pin RANGE runs the Krummenacher network at four times the
+IKRUM pin current, so the pixel absorbs up to 50 nA of sensor leakage instead
+of 1 nA. The reference photon is 8 keV (2210 e-), the supply is 1.7 to 1.9 V
+and the temperature range is -20 to 70 C.
 
 ```
           TP --| CTEST                 +---------- CF -----------+
                  |                     |                         |
- sensor --> IN --+------ csa ------- AOUT ===== FB ------- krummenacher (IKRUM)
+ sensor --> IN --+------ csa ------- AOUT ===== FB ------- krummenacher (IKRUM, RANGE)
                                        |                   VKRUM |
                                        v                         v
                  TRIM[4:0] -> trim_dac -> SUM -- shaper -- SHA ===== SHFB
