@@ -70,7 +70,6 @@ BENCH_SOURCES = {
     "discriminator": SCHEMATIC,
     "trim_dac":      SCHEMATIC,
     "model":         MODEL,
-    "range_change":  EXTRACTED,
 }
 
 # The rate bench fits the Verilog-A model's trains, and compares one of them
