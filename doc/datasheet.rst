@@ -40,8 +40,9 @@ core ``csa_core``. The shaper, discriminator and trim DAC are schematics with
 estimated wire loads. Every block is a hand-written SPICE subcircuit of the
 kit's devices, sized from gm/ID tables that the project sweeps.
 
-The main figures are listed below, from the CI run of commit be0722b.
-Section 3 gives every figure at every corner, with its limit and source.
+The main figures at RANGE = 0 are listed below, from the CI run of commit
+6174e29. Section 3 gives every figure at every corner, with its limit and
+source, and section 9 sets the figures at RANGE = 1 beside them.
 
 .. list-table::
    :header-rows: 1
@@ -51,25 +52,25 @@ Section 3 gives every figure at every corner, with its limit and source.
      - Value
      - Source
    * - Charge gain at the shaper peak
-     - 27.8 uV/e- at tt, 23.2 to 33.1 over the corners
+     - 26.7 uV/e- at tt, 22.2 to 31.7 over the corners
      - extracted core
    * - ENC
-     - 147.3 e- rms at tt, 166.3 at worst
+     - 150.7 e- rms at tt, 170.4 at worst
      - extracted core
    * - Time over a half-energy threshold
-     - 51.9 ns at tt, 69.9 at worst
+     - 52.2 ns at tt, 70.3 at worst
      - extracted core
    * - Threshold dispersion after trim
-     - 14.4 e- rms
+     - 15.1 e- rms
      - extracted core
    * - Analog power
-     - 96.4 uW at tt
+     - 97.3 uW at tt
      - extracted core
    * - Input rate at 10% count loss
-     - 2.11 Mcps at tt
+     - 2.12 Mcps at tt
      - model
    * - Model peak against the transistors
-     - 0.79% at worst
+     - 0.69% at worst
      - model
 
 2. Pins and biasing
@@ -157,7 +158,8 @@ baseline must lie within 1.2 mV (40 e-) of its operating point and the
 =============================
 
 Every figure comes from ``signoff run signoff/caepix.toml`` in the CI run
-of commit be0722b, at the five corners below. Mismatch rows use 30 fixed-seed samples at tt.
+of commit 6174e29, at the five corners below. Mismatch rows use 30 fixed-seed
+samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +202,8 @@ shaper, discriminator and trim DAC as schematics, which signoff's own table
 calls a schematic run. Model figures come from the Verilog-A model, whose
 parameters come from block runs on the extracted core. Rows marked stretch
 are printed and gate nothing. Least and greatest are taken over every corner
-or sample of a row. The table below lists every row of the run.
+or sample of a row. Rows run at RANGE = 1 say so after their name. The table
+below lists every row of the run.
 
 .. include:: results_table.rst
 
@@ -222,11 +225,11 @@ ratios hold over the capacitor corners.
 The plot below shows SH after the first 2210 e- photon of the pixel
 testbench's photon train at every corner, with its baseline taken off. The
 peak comes 36 ns after the photon at tt, and the time over a
-half-energy threshold is 51.9 ns at tt. AOUT returns with a 1/e time of
-141 ns at tt for both 2210 and 8000 e-. From 300 ns after the peak of a
-lone 8000 e- photon, the largest deviation of SH from its baseline is -0.23
-to -0.40% of that peak over the corners (project row ``tail_residual``,
-limit 1%).
+half-energy threshold is 52.2 ns at tt. AOUT returns with a 1/e time of
+140 ns at tt for 2210 e- and 141 ns for 8000 e-. From 300 ns after the peak
+of a lone 8000 e- photon, the largest deviation of SH from its baseline is
+-0.30 to -0.45% of that peak over the corners (project row
+``tail_residual``, limit 1%).
 
 .. figure:: pulse_shapes.png
    :width: 100%
@@ -249,7 +252,7 @@ white and 1/f parts. The parallel noise comes from the Krummenacher network,
 whose leakage sink, pair and tail reach IN directly. The shaper's input pair
 and the replica's mirror add noise at SUM.
 
-ENC is 147.3 e- rms at tt and 166.3 e- rms at ss_hot. The
+ENC is 150.7 e- rms at tt and 170.4 e- rms at ss_hot. The
 plot below gives the total at each corner with the largest contributions by
 device. A name that ends in an asterisk stands for all units of one stack or
 array, summed in power.
@@ -265,7 +268,8 @@ array, summed in power.
 
 The threshold is set by VTH against the shaper baseline, and the trim DAC
 moves the baseline by sinking a binary-weighted current from SUM. The DAC
-has 31 steps of one LSB near 1.7 nA, about 50 e- at the typical gain.
+has 31 steps of one LSB near 1.7 nA, about 54 e- at the typical gain (the
+mean step between the neighbouring codes that the trim measures).
 Its unit cells are repeated instances, so each unit takes its own mismatch
 draw.
 
@@ -277,8 +281,8 @@ which HIT first crosses VDDA/2, found by bisection to 4 e-. The code whose
 threshold lies closest to 1105 e- is picked, and its neighbours are measured
 to confirm it.
 
-At the middle code (16) the spread is 215.3 e- rms. After trim it
-is 14.4 e- rms, with codes 10 to 26 in use. The histogram below
+At the middle code (16) the spread is 324.3 e- rms. After trim it
+is 15.1 e- rms, with codes 4 to 30 in use. The histogram below
 shows both.
 
 .. figure:: trim_histogram.png
@@ -305,7 +309,7 @@ pulses, and the loss no longer follows the paralyzable form. A fit whose
 largest relative residual exceeds 5% is refused, so the bench fails rather
 than print a rate.
 
-The fit gives tau = 49.9 ns and 2.11 Mcps at 10% count loss, with a largest
+The fit gives tau = 49.8 ns and 2.12 Mcps at 10% count loss, with a largest
 residual of 1.8%. The trains' statistical error is seen on a synthetic
 paralyzable counter driven through the same rates and seeds: its fitted
 dead time is 0.93 of the true one (``tests/test_count_rate.py``). The plot shows the mean rates of the trains, the fit and
@@ -325,12 +329,12 @@ which is held within 5 points by the listed row ``train_loss_agreement``.
 Under a steady rate the baseline between pulses sits below its quiet level,
 because the replica path is AC-coupled and the mean of SH must equal its
 quiet level. Under 1 Mcps of periodic 2210 e- photons on the transistors it
-is 77 to 129 e- low (project row ``baseline_rate``, listed and gating
+is 84 to 143 e- low (project row ``baseline_rate``, listed and gating
 nothing). This is the rate times the pulse area, and only a baseline
 restorer would hold it within the listed 40 e-.
 
 A planted fault gives Co the plate of CC, so tauO grows to about 650 ns. The
-model then counts 0.26 Mcps at 10% loss, and ``count_rate`` fails, as the
+model then counts 0.25 Mcps at 10% loss, and ``count_rate`` fails, as the
 fault check of the same CI run shows.
 
 8. Verilog-A model
@@ -375,11 +379,14 @@ runs of the whole pixel on transistors, with the extracted core. They read
 the operating point and the responses from IN to AOUT and from AOUT to SH
 between 1 kHz and 1 GHz, and fit twelve parameters (cf, rf, gm, cload,
 gleak, cd, krep, rfs, gservo, gma, goa and ro) to both responses below
-30 MHz, on log-magnitude and phase. Nine parameters that the responses do
+30 MHz, on log-magnitude and phase. The shaper's part of the fit starts
+from ro at one, four and sixteen times its design value and keeps the best,
+because a start near the design value can end in a minimum that trades cd
+and krep for a slow second pole. Nine parameters that the responses do
 not separate from the fitted ones are held at their design values (cin,
 gout, ckrum, cfs, cc, ca, gmo, goo and co), and imax is half the bench's
-IKRUM. The fit misses the transistors' responses by 1.1% rms at
-worst. The model's 2210 e- peak then lies within 0.79% of the
+IKRUM. The fit misses the transistors' responses by 1.0% rms at
+worst. The model's 2210 e- peak then lies within 0.69% of the
 transistors' at every corner, against the specification's 5%, as the
 following table shows.
 
@@ -393,37 +400,37 @@ following table shows.
      - Difference (%)
      - Response misfit (% rms)
    * - tt
-     - 61.53
-     - 61.22
-     - -0.50
+     - 58.95
+     - 58.67
+     - -0.47
      - 0.75
    * - ss_cold
-     - 51.63
-     - 51.72
-     - +0.17
-     - 0.64
+     - 49.38
+     - 49.55
+     - +0.35
+     - 0.63
    * - ss_hot
-     - 51.26
-     - 51.17
+     - 49.05
+     - 48.97
      - -0.17
-     - 0.65
+     - 0.62
    * - ff_cold
-     - 73.15
-     - 72.75
-     - -0.55
-     - 0.89
+     - 70.15
+     - 69.79
+     - -0.52
+     - 0.91
    * - ff_hot
-     - 70.30
-     - 69.75
-     - -0.79
-     - 1.08
+     - 67.48
+     - 67.02
+     - -0.69
+     - 1.04
 
 The transistor column is the 2210 e- peak of the whole pixel with VTH at
 half its peak, from the same bench, and it agrees with the pixel testbench's
 gain. The pulses that the bench leaves in its run folder also agree in
-shape. The model's peak comes within 0.2 ns of the transistors' (36.1 ns at
-tt, 46.3 ns at ss_hot, 27.7 ns at ff_cold), and its width at half height
-within 0.2 ns (48.4, 65.6 and 34.8 ns).
+shape. The model's peak comes within 0.2 ns of the transistors' at every
+corner (35.9 ns at tt, 46.1 ns at ss_hot, 27.3 ns at ff_cold), and its width
+at half height within 0.5 ns (49.1, 66.2 and 35.5 ns).
 
 9. Second IKRUM range
 =====================
@@ -431,7 +438,8 @@ within 0.2 ns (48.4, 65.6 and 34.8 ns).
 RANGE sets the current of the Krummenacher network. At RANGE = 0 it is the
 IKRUM pin current (60 nA), and at RANGE = 1 four times it, so the network
 absorbs up to 50 nA of sensor leakage and AOUT returns faster. The peak gain
-does not depend on tauF (section 4).
+does not depend on tauF to first order (section 4), and it is 4 to 5% higher
+at RANGE = 1.
 
 The switching sits on the bias side only. At RANGE = 1 three more units of
 the IKRUM mirror, of the VREF stack's sink and of the XSHIFT pair are
@@ -467,14 +475,150 @@ The pin and the port that the range adds are listed below.
      - gate of the unswitched copy of the IKRUM pin diode, which biases the
        offset servo's tails
 
+The figures at RANGE = 1 come from the CI run of commit 6174e29, on the
+extracted core with the schematic shaper, with 1 nA of sensor leakage unless
+a row names 50 nA. The table below sets each at its worst corner beside its
+twin at RANGE = 0. A limit holds in both ranges unless the row says
+otherwise. The 50 nA rows are run at RANGE = 1 only, since RANGE = 0 serves
+1 nA, and the mismatch rows use 30 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 20 20 16
+
+   * - Quantity
+     - Limit
+     - RANGE = 0
+     - RANGE = 1
+     - Source
+   * - Miscounts of the photon train (counts)
+     - 0
+     - 0 at every corner
+     - 0 at every corner
+     - extracted core
+   * - Charge gain at the shaper peak (uV/e-)
+     - 20 to 40
+     - 22.2 (ss_hot) to 31.7 (ff_cold)
+     - 23.0 (ss_hot) to 33.2 (ff_cold)
+     - extracted core
+   * - ENC (e- rms)
+     - at most 250
+     - 170.4 (ss_hot)
+     - 245.6 (ss_hot)
+     - extracted core
+   * - Time over a half-energy threshold (ns)
+     - at most 200
+     - 70.3 (ss_hot)
+     - 71.3 (ss_hot)
+     - extracted core
+   * - Charge amplifier phase margin (deg)
+     - at least 55
+     - 99.6 (ss_cold)
+     - 95.1 (ff_cold)
+     - extracted core
+   * - Residual from 300 ns after an 8000 e- peak (%)
+     - within 1
+     - -0.45 (ss_cold)
+     - -0.63 (ss_cold)
+     - extracted core
+   * - Same, 30 mismatch samples at tt (%)
+     - within 1
+     - -0.43 to +0.83
+     - -0.51 to -0.45
+     - extracted core
+   * - Servo tail VDS above VDSAT (mV)
+     - at least 50
+     - 180.8 (ss_cold)
+     - 99.6 (ss_cold)
+     - extracted core
+   * - Gain at 50 nA of leakage against 1 nA (%)
+     - within 1
+     - not run
+     - +0.69 (ss_cold)
+     - extracted core
+   * - Residual as above, over 4 us, at 50 nA (%)
+     - within 1
+     - not run
+     - -0.69 (ss_hot)
+     - extracted core
+   * - Leakage sink VDS above VDSAT at 50 nA, lesser stack (mV)
+     - at least 50
+     - not run
+     - 272.2 (ff_hot)
+     - extracted core
+   * - Servo tail VDS above VDSAT at 50 nA (mV)
+     - at least 50
+     - not run
+     - 142.6 (ss_cold)
+     - extracted core
+   * - Analog power at tt (uW)
+     - at most 110 at RANGE = 0, printed at RANGE = 1
+     - 97.3
+     - 100.0
+     - extracted core
+
+AOUT returns with a 1/e time of 55 ns at tt for 2210 e-, against 140 ns at
+RANGE = 0. The Krummenacher pair, its tail and the switched sink units carry
+more current and reach IN directly, so their noise raises ENC by 34 to 47%
+over the corners, and at ss_hot ENC comes within 2% of its limit.
+
 A change of RANGE is a mode change. The baseline makes a large excursion
 just after it, while VKRUM's hold, CKRUM and CC settle to the new currents.
-500 us after each change, at tt and ss_cold, the baseline between photons
-must lie within 40 e- of its settled level and a 2210 e- peak within 2% of
-its settled value (project rows ``range_baseline_up``,
-``range_baseline_down``, ``range_gain_up`` and ``range_gain_down``, bench
-``range_change``). A configuration load that changes RANGE is therefore
-followed by 500 us before counting, which covers the excursion.
+The bench ``range_change`` switches RANGE on the extracted core with the
+schematic shaper and sends a 2210 e- photon 20, 50, 100, 200, 350 and 500 us
+after the change. It compares the baseline between photons and each peak
+with a run settled in the new range. 500 us after each change, at tt and
+ss_cold, the baseline must lie within 40 e- of its settled level and the
+peak within 2% of its settled value (project rows ``range_baseline_up``,
+``range_baseline_down``, ``range_gain_up`` and ``range_gain_down``). The
+settling time is the time after the change from which the baseline between
+photons stays within 40 e- of its settled level, and it has no limit. The
+figures of the CI run of commit 6174e29 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 16 14 14 14
+
+   * - Change
+     - Corner
+     - Baseline at 500 us (e-, within 40)
+     - Peak at 500 us (%, within 2)
+     - Settling time (us)
+     - Peak at 20 us (%)
+     - Peak at 50 us (%)
+   * - 0 to 1
+     - tt
+     - -0.003
+     - -0.0003
+     - 193.8
+     - -89.7
+     - -5.1
+   * - 0 to 1
+     - ss_cold
+     - -0.009
+     - +0.004
+     - 215.7
+     - -89.5
+     - -3.8
+   * - 1 to 0
+     - tt
+     - +0.32
+     - +0.006
+     - 159.1
+     - +2.2
+     - +0.8
+   * - 1 to 0
+     - ss_cold
+     - +0.40
+     - -0.063
+     - 169.8
+     - +3.9
+     - +0.9
+
+A photon 20 us after a change to RANGE = 1 reaches only a tenth of its
+settled peak. The baseline settles in less than half of the 500 us in every
+case, so the 500 us covers the excursion. A configuration load that changes
+RANGE is therefore followed by 500 us before counting.
 
 10. Drawn core
 ==============
@@ -502,7 +646,9 @@ SERVO and RANGE are labelled at the edges of the core.
 Magic and the kit's KLayout deck find no DRC errors, netgen finds an LVS
 match, and Magic extracts the capacitance for every bench. The core alone is
 signed off by ``signoff run signoff/csa_core.toml``, which also holds the loop
-margin on its extracted netlist. The core measures 42.7 by 162.8 um
+margin on its extracted netlist. In the CI run of commit 6174e29 it gave
+SIGNOFF PASS, with a margin of 99.6 deg or more at RANGE = 0 and 95.1 deg or
+more at RANGE = 1 over the five corners. The core measures 42.7 by 162.8 um
 (6,951 um2).
 
 .. figure:: csa_core_layout.png
