@@ -10,7 +10,7 @@ designed, by reviewers who worked concrete cases through it by hand. A second
 review of the plan found three more cases, which are listed as S1 to S3. The
 table gives each failing case, its severity, the fix or the reason for none,
 the run or test that covers it and its status. The status figures come from
-``signoff run signoff/caepix.toml`` in the CI run of commit be0722b,
+``signoff run signoff/caepix.toml`` in the CI run of commit 6174e29,
 with the core drawn and extracted and the other blocks as schematics, unless
 another run is named. Listed cases are rows of the project's own
 configuration that are printed and gate nothing.
@@ -33,7 +33,7 @@ configuration that are printed and gate nothing.
        the common source.
      - Operating points printed by ``pixel`` (``in_v``, ``aout_v``,
        ``vref_v``) and ``csa_loop`` at every corner.
-     - Fixed. AOUT 0.970 V at tt and 0.727 V at ss_cold.
+     - Fixed. AOUT 0.970 V at tt and 0.726 V at ss_cold.
    * - 2
      - The replica's Gm was half of Cd/tauF, so SH undershot by 13 to 16%
        and a 2210 e- photon 200 ns after 8000 e- was lost.
@@ -42,8 +42,8 @@ configuration that are printed and gate nothing.
      - ``tail_residual`` and ``tail_residual_mismatch`` (binding) and
        ``undershoot`` (listed) in ``tail``, ``pulse_pair`` (listed) in
        ``pixel``, every corner.
-     - Residual -0.23 to -0.40% over the corners and -0.56 to +0.69% over
-       30 mismatch samples at tt. Undershoot 19 to 31 e- within 12 us once
+     - Residual -0.30 to -0.45% over the corners and -0.43 to +0.83% over
+       30 mismatch samples at tt. Undershoot 24 to 36 e- within 12 us once
        CC was doubled. The pulse pair is counted at every corner.
    * - 3
      - The gain budget left out the amplifier's rise and the MIM spread, so
@@ -52,7 +52,7 @@ configuration that are printed and gate nothing.
      - Gain centred between its limits; Cd, Cf, Co and CF from one 5 fF
        unit.
      - ``gain`` in ``pixel``, every corner.
-     - Met, 23.2 (ss_hot) to 33.1 uV/e- (ff_cold) with exact photon
+     - Met, 22.2 (ss_hot) to 31.7 uV/e- (ff_cold) with exact photon
        charges.
    * - 4
      - Cd behind a resistor loaded AOUT resistively and cost 10% of the
@@ -61,7 +61,7 @@ configuration that are printed and gate nothing.
      - Cd and the replica feed the virtual ground SUM; the second pole is a
        passive Ro Co.
      - ``csa_loop`` and ``gain``, every corner.
-     - Fixed. Margin 100.2 degrees or more.
+     - Fixed. Margin 99.6 degrees or more.
    * - 5
      - Fifteen long replica units loaded AOUT with up to 1.8 pF, and a
        short replica drifted against the pair over temperature.
@@ -69,8 +69,8 @@ configuration that are printed and gate nothing.
      - Replica of twelve Krummenacher units a side (the pair has two), in
        the pair's own bin, with its offset kept off Rf.
      - ``tail_residual`` at -20 and 70 C; untrimmed spread in ``trim``.
-     - Residual -0.55% at ss_cold and -0.48% at ss_hot. Untrimmed spread
-       215 e- rms at tt.
+     - Residual -0.45% at ss_cold and -0.41% at ss_hot. Untrimmed spread
+       324 e- rms at tt.
    * - 6
      - With the replica referenced to VREF, leakage moved the baseline by
        270 to 540 e- per nA, and 1 Mcps by 95 to 190 e-.
@@ -80,9 +80,9 @@ configuration that are printed and gate nothing.
      - ``gain_leakage_0na`` and ``residual_leakage_0na`` (binding),
        ``gain_leakage_5na`` and ``residual_leakage_5na`` (listed) in
        ``leakage``, ``baseline_rate`` (listed) in ``pixel``, every corner.
-     - In transient, 0 and 5 nA move the gain by 0.25% or less, and the
-       residual stays between -0.30 and -0.55%. Under 1 Mcps the baseline
-       sits 85 to 151 e- low, which any AC-coupled unipolar chain shows and
+     - In transient, 0 and 5 nA move the gain by 0.14% or less, and the
+       residual stays between -0.30 and -0.46%. Under 1 Mcps the baseline
+       sits 84 to 143 e- low, which any AC-coupled unipolar chain shows and
        which stays listed.
    * - 7
      - At ff_cold with CF of 8.2 fF, 8000 e- drove the pair to 0.60 of
@@ -90,14 +90,14 @@ configuration that are printed and gate nothing.
      - serious
      - CF of 30 fF and tauF near 160 ns (0.28 of IKRUM/2 at tt).
      - ``return_2210_ns`` and ``return_8000_ns`` in ``pixel``.
-     - Fixed. 141 ns at tt for both, 102 and 103 ns at ff_cold.
+     - Fixed. 140 and 141 ns at tt, 103 ns at ff_cold for both.
    * - 8
      - The shaper's output and its feedback end were one node, so its loop
        could not be opened.
      - serious
      - SHA and SHFB are separate ports, joined in ``pixel``.
      - ``shaper_loop``, every corner.
-     - Fixed. Margin 68.4 degrees or more.
+     - Fixed. Margin 66.6 degrees or more.
    * - 9
      - Each trim sample set its own VTH, so shaper and replica offsets never
        reached the trim.
@@ -105,13 +105,13 @@ configuration that are printed and gate nothing.
      - One VTH from the deck with mismatch off; a threshold is the charge,
        to 4 e-, at which HIT first crosses VDDA/2.
      - ``trim``, 30 samples at tt; ``tests/test_trim.py``.
-     - Met. Trimmed spread 14.4 e- rms, codes 10 to 26.
+     - Met. Trimmed spread 15.1 e- rms, codes 4 to 30.
    * - 10
      - A model fed with an ideal step overestimated the peak by 10.6%.
      - serious
      - The model drives its transconductance into the loaded AOUT.
      - ``model_agreement``.
-     - Met. The model's 2210 e- peak lies within 0.79% of the transistors'
+     - Met. The model's 2210 e- peak lies within 0.69% of the transistors'
        at every corner.
    * - 11
      - CTEST gives 70.8 mV per 2210 e-; the 1/f noise of the input device
@@ -119,7 +119,7 @@ configuration that are printed and gate nothing.
      - minor
      - Budget lines corrected.
      - ``enc`` and ``csa_loop``.
-     - ENC 131 to 166 e- rms with exact photon charges; margin above.
+     - ENC 133 to 170 e- rms with exact photon charges; margin above.
    * - S1
      - The planned pair (two 0.42/20 um units, CF 15 fF) has a channel
        delay comparable with tauF, so AOUT rings on its return and a photon
@@ -146,7 +146,7 @@ configuration that are printed and gate nothing.
        lone 8000 e- photon to 12 us stays within 1% of that peak, at every
        corner.
      - ``tail``, every corner.
-     - Met, -0.33 to -0.55%.
+     - Met, -0.30 to -0.45%.
 
 2. Review of the first cut
 ==========================
@@ -177,7 +177,7 @@ The figures come from the same run as those of section 1.
        source in ngspice and shows that the old pulse carries 1.25 Q;
        ``testpulse`` (binding, tt) in ``pixel``; ``gain``, every corner.
      - Fixed. The test pulse through CTEST gives a peak 2.2% above the
-       current pulse at tt (limit 3%). Gain 23.2 to 33.1 uV/e-, at least 16%
+       current pulse at tt (limit 3%). Gain 22.2 to 31.7 uV/e-, at least 11%
        inside both limits.
    * - R2
      - The replica's second input was a separate copy of the VREF stack,
@@ -191,8 +191,8 @@ The figures come from the same run as those of section 1.
      - ``tail_residual_mismatch``, ``servo_headroom`` and ``servo_range``
        (binding, 30 fixed-seed samples at tt) and their corner rows in
        ``tail``.
-     - Fixed. Residual -0.56 to +0.69% over 30 samples, servo tail at
-       least 328 mV above VDSAT over the samples and 120 mV at ss_cold.
+     - Fixed. Residual -0.43 to +0.83% over 30 samples, servo tail at
+       least 367 mV above VDSAT over the samples and 181 mV at ss_cold.
    * - R3
      - The leakage sink gave 138 e- of ENC, and the margin at ss_hot was
        4.5%.
@@ -203,7 +203,7 @@ The figures come from the same run as those of section 1.
        shaper's input pair runs at 2.5 uA a side and tauI is 20 ns.
      - ``enc``, every corner, with its five largest contributions by
        device.
-     - Fixed. 131 to 166 e- rms on the extracted core, 147 at tt (stretch
+     - Fixed. 133 to 170 e- rms on the extracted core, 151 at tt (stretch
        180 met).
    * - R4
      - MOS filter capacitors sat near threshold, at half their value.
@@ -221,7 +221,7 @@ The figures come from the same run as those of section 1.
      - serious
      - A lone 8000 e- photon watched for 12 us.
      - ``undershoot`` (listed) in ``tail``, every corner.
-     - Met after CC was doubled to 9 pF: 19 to 31 e- against 40, and 35 e-
+     - Met after CC was doubled to 9 pF: 24 to 36 e- against 40, and 35 e-
        at the ff crossing with high passives.
    * - R6
      - The leakage rows compared operating points of an AC-coupled chain
@@ -231,7 +231,7 @@ The figures come from the same run as those of section 1.
        listed.
      - ``gain_leakage_0na``, ``residual_leakage_0na`` and their 5 nA
        twins in ``leakage``, every corner.
-     - Fixed. Gain within 0.25%, residual -0.23 to -0.40%.
+     - Fixed. Gain within 0.14%, residual -0.30 to -0.46%.
    * - R7
      - The loop gain sat near 1.2 to 1.4 from 20 to 100 MHz at ss_cold,
        and large signals had not been shown.
@@ -241,8 +241,8 @@ The figures come from the same run as those of section 1.
      - ``overload_recovery`` (30 us) and ``overload_ringing`` in
        ``overload``; ``csa_phase_margin`` and ``csa_margin_6db`` in
        ``csa_loop`` on the extracted core, every corner.
-     - Fixed. Back within 1% in 7.4 to 15.9 us with one baseline crossing;
-       margin 100.2 deg, and 80.3 deg or more within 6 dB of unity.
+     - Fixed. Back within 1% in 9.0 to 17.3 us with one baseline crossing;
+       margin 99.6 deg, and 80.4 deg or more within 6 dB of unity.
    * - R8
      - The trim switch comment gave 14 nA where bit 4 carries more; the
        discriminator's input device and the shaper's load had little
@@ -277,9 +277,10 @@ SERVO and RANGE. The block ports, as they now stand, are listed below.
 The drawn core and the model were run again outside CI, and the plan for
 the second IKRUM range and the pixel logic was reviewed by reading before
 any of it was built. The table gives the rows that the second IKRUM range
-settles, with the repair and the run that covers each. The CI run of commit
-90c0a74 stopped in the unit tests before sign-off, so the status column gives
-what is built and no run figure yet.
+settles, with the repair and the run that covers each. The status figures
+come from the CI run of commit 6174e29, from ``signoff run
+signoff/caepix.toml`` on the extracted core with the schematic shaper and from
+``signoff run signoff/csa_core.toml`` for the core alone.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +301,7 @@ what is built and no run figure yet.
        dummy at each end, so every pair device has the same diffusion on
        both sides.
      - Layout read; LVS in ``signoff run signoff/csa_core.toml``.
-     - Drawn.
+     - Drawn. LVS match, and SIGNOFF PASS for ``csa_core``.
    * - P1
      - At RANGE = 1 with 50 nA of leakage the replica pushes 300 nA of
        offset into its servo, whose tail was one VKRUM unit (60 nA, or
@@ -313,7 +314,10 @@ what is built and no run figure yet.
      - ``servo_headroom_range1`` in ``tail``; ``servo_headroom_50na``,
        ``gain_leakage_50na`` and ``residual_leakage_50na`` in ``leakage``;
        every corner.
-     - Built in the cells and the drawing.
+     - Met. At RANGE = 1 at ss_cold, the worst corner, the servo tail keeps
+       99.6 mV above VDSAT with 1 nA and 142.6 mV with 50 nA. With 50 nA
+       the gain moves by 0.69% at most and the residual stays between
+       -0.43 and -0.69%.
    * - P5
      - At RANGE = 1 the leakage path's one diode and sink stacks would
        carry 120 to 145 nA, four to five times their density, so the sink
@@ -324,4 +328,6 @@ what is built and no run figure yet.
        VSSA otherwise, so no switch sits on IN.
      - ``sink_headroom_50na`` in ``leakage``, every corner; the planted
        fault ``range_sink_missing`` must fail ``tail_residual_range1``.
-     - Built in the cells and the drawing.
+     - Met. At 50 nA the sink keeps 272.2 mV or more above VDSAT at every
+       corner, least at ff_hot. With the fault planted the residual reads
+       -1.23 to -3.02% and ``tail_residual_range1`` fails at every corner.
