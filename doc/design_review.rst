@@ -298,8 +298,10 @@ signoff/caepix.toml`` on the extracted core with the schematic shaper and from
        stress difference that the extraction does not see.
      - minor
      - The redrawn core runs the pair's diffusion on through a shorted
-       dummy at each end, so every pair device has the same diffusion on
-       both sides.
+       dummy at each end, so every pair gate has a contacted region and
+       another gate on both sides. The distances to the diffusion's ends
+       still differ (1.72 um outside each FB unit, 4.72 um beside each
+       VREF unit), and no model used here reads them.
      - Layout read; LVS in ``signoff run signoff/csa_core.toml``.
      - Drawn. LVS match, and SIGNOFF PASS for ``csa_core``.
    * - P1
